@@ -2,31 +2,38 @@
 .subckt lna_bias vdd vss pd vb1 vb2 vc3
 
 * replica load
-xrc vdd vc3 vss rppd w=2u l=8.6u
+xrc vdd vc3 vss rppd w=2u l=10.54u
 
 * vref = 0.7 vdd
-xmpref vref_top pd vdd vdd sg13_hv_pmos w=4u l=0.45u
-xrrt vref_top vref vss rppd w=0.5u l=52u
+* xrrt is shortened by the on resistance of xmpref (about 0.45 kohm at tt).
+xmpref vref_top pd vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
+xrrt vref_top vref vss rppd w=0.5u l=50.8u
 xrrb vref vss vss rppd w=0.5u l=121u
 
 * vb2 = 0.9 vdd
-xmpb2 vb2_top pd vdd vdd sg13_hv_pmos w=10u l=0.45u
-xrbt vb2_top vb2 vss rppd w=2u l=6.9u
-xrbb vb2 vss vss rppd w=2u l=62u
+* The unloaded ratio is 0.904, so that Q2's base current through the 1 kohm
+* Thevenin resistance brings vb2 to 0.9 vdd at tt.
+xmpb2 vb2_top pd vdd vdd sg13_hv_pmos w=80u l=0.45u ng=8
+xrbt vb2_top vb2 vss rppd w=2u l=7.2u
+xrbb vb2 vss vss rppd w=2u l=78u
 xcb2 vb2 vss cap_cmim w=58u l=58u
 
-* tail bias
-xmptl tail_top pd vdd vdd sg13_hv_pmos w=4u l=0.45u
-xrtl tail_top ntail vss rppd w=0.5u l=23u
-xmtd ntail ntail vss vss sg13_hv_nmos w=10u l=2u
+* tail bias, 160 uA at tt
+xmptl tail_top pd vdd vdd sg13_hv_pmos w=10u l=0.45u
+xrtl tail_top ntail vss rppd w=0.5u l=44u
+xmtd ntail ntail vss vss sg13_hv_nmos w=20u l=1u ng=2
+xmt tail ntail vss vss sg13_hv_nmos w=80u l=1u ng=8
 
 * 5T OTA: vc3 non-inverting, vref inverting, out vb1
-xmt tail ntail vss vss sg13_hv_nmos w=10u l=2u
-xm1 d1 vc3 tail vss sg13_hv_nmos w=20u l=1u
-xm2 vb1 vref tail vss sg13_hv_nmos w=20u l=1u
-xm3 d1 d1 vdd vdd sg13_hv_pmos w=10u l=2u
-xm4 vb1 d1 vdd vdd sg13_hv_pmos w=10u l=2u
-xcc vb1 vss cap_cmim w=160u l=160u
+* The pair runs near weak inversion because the OTA sources Q1's and Q3's base
+* current, and the input offset that takes must stay small (12.5 mV at ss_hot).
+xm1 d1 vc3 tail vss sg13_hv_nmos w=200u l=0.5u ng=10
+xm2 vb1 vref tail vss sg13_hv_nmos w=200u l=0.5u ng=10
+xm3 d1 d1 vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
+xm4 vb1 d1 vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
+
+* Cc, the dominant pole, 60 pF
+xcc vb1 vss cap_cmim w=200u l=200u
 
 * pd pull-downs
 xmnb1 vb1 pd vss vss sg13_hv_nmos w=2u l=0.45u

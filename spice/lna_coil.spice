@@ -8,7 +8,10 @@
 .subckt lna_coil p n vss l=1n q=12 rdc_share=0.3 cturn=5f
 .param f0=6.985e9
 .param w0={2*3.14159265358979*f0}
-.param rs0={w0*l/q}
+* The end capacitance across the coil would pull the Q seen from one end
+* below q, so the ladder is made that much better to keep that Q at q.
+.param qlad={q/(1 - w0*w0*l*cturn/2*(1 + 1/(q*q)))}
+.param rs0={w0*l/qlad}
 .param rdc={rdc_share*rs0}
 .param lb={2*(rs0-rdc)/w0}
 .param rb={w0*lb}

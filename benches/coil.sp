@@ -1,0 +1,26 @@
+onelna coil quality factors at 6.985 GHz
+
+.include spice/onelna.spice
+.include spice/lna_coil.spice
+
+* Every deck feeds {vdd}, so the supply is here though the coils never use it.
+vsup vdd 0 {vdd}
+rsup vdd 0 1k
+
+* each coil alone, driven at one end with the other grounded
+xlb base 0 0 lna_coil l={lb_l} q={lb_q} cturn={lb_cturn}
+xlc collector 0 0 lna_coil l={lc_l} q={lc_q} cturn={lc_cturn}
+xle emitter 0 0 lna_coil l={le_l} q={le_q} cturn={le_cturn}
+ibase 0 base dc 0 ac 1
+icollector 0 collector dc 0 ac 1
+iemitter 0 emitter dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 6.985g 6.985g
+let q_base = imag(v(base))/real(v(base))
+let q_collector = imag(v(collector))/real(v(collector))
+let q_emitter = imag(v(emitter))/real(v(emitter))
+print q_base q_collector q_emitter
+.endc
+.end

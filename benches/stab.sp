@@ -1,0 +1,32 @@
+onelna stability from 10 MHz to 40 GHz
+
+.include spice/onelna.spice
+.include spice/lna_coil.spice
+
+xdut rfin rfout vdd 0 pd onelna
+
+* supply
+vsup vsup 0 {vdd}
+lsup vsup vsup_l 0.5n
+rsup vsup_l vdd 0.1
+
+* pd held low, the edge lies past the run
+vpd pd_src 0 pulse(0 {vdd} 1 1n 1n 1 2)
+rpd pd_src pd 1k
+
+* 50 ohm ports and pads
+vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+cpad_in rfin 0 30f
+cpad_out rfout 0 30f
+
+* K and B1 at 10 MHz are differences of numbers near 1, so the S-parameters
+* go to the post step in a binary raw file, never through printed text.
+.control
+set num_threads=1
+set filetype=binary
+* 400 points a decade, and the last one lies just past 40 GHz
+sp dec 400 10meg 40.2g
+write stab.raw S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end
