@@ -29,13 +29,21 @@ cpad_out rfout 0 30f
 
 .control
 set num_threads=1
-save all @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1c.qnpn13g2[ic] @q.xdut.xcore.xq3a.qnpn13g2[ic] @q.xdut.xcore.xq3b.qnpn13g2[ic]
+* Q1 is ten instances, xq1a to xq1j
+save all
+foreach unit a b c d e f g h i j
+  save @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
+end
+save @q.xdut.xcore.xq3a.qnpn13g2[ic] @q.xdut.xcore.xq3b.qnpn13g2[ic]
 run
 
-* Emitter ratio of Q1 to Q3 (xq1a to xq1c against xq3a and xq3b in lna_core)
+* Emitter ratio of Q1 to Q3 (30 emitters in xq1a to xq1j against two in xq3a and xq3b)
 let n_ratio = 15
 
-let ic1 = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic]
+let ic1 = 0 * time
+foreach unit a b c d e f g h i j
+  let ic1 = ic1 + @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
+end
 let ic3 = @q.xdut.xcore.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xq3b.qnpn13g2[ic]
 let pdc = -i(vsup) * v(vsup)
 let vc3_err = v(xdut.vc3) - v(xdut.xbias.vref)

@@ -29,10 +29,17 @@ cpad_out rfout 0 30f
 
 .control
 set num_threads=1
-save all @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1c.qnpn13g2[ic]
+* Q1 is ten instances, xq1a to xq1j
+save all
+foreach unit a b c d e f g h i j
+  save @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
+end
 run
 
-let icore = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic]
+let icore = 0 * time
+foreach unit a b c d e f g h i j
+  let icore = icore + @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
+end
 let isupply = -i(vsup)
 
 set filetype=binary

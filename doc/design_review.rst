@@ -110,4 +110,4 @@ Second review
      - major
      - The coil is a series R-L ladder whose Q equals the specified Q at 6.985 GHz and rises above
        the band, so the stability bench sees no damping that a real coil lacks.
-     - coil bench; rows stab_k and stab_b1
+     - row coil_loss (coil bench, loss above the band against 1/f); rows stab_k and stab_b1

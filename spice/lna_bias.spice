@@ -1,8 +1,8 @@
 * lna_bias: replica loop OTA, references and power-down
 .subckt lna_bias vdd vss pd vb1 vb2 vc3
 
-* replica load
-xrc vdd vc3 vss rppd w=2u l=10.54u
+* replica load, Icq = 15 (vdd - vref) / Rc = 5.5 mA at tt
+xrc vdd vc3 vss rppd w=2u l=11.2u
 
 * vref = 0.7 vdd
 * xrrt is shortened by the on resistance of xmpref (about 0.45 kohm at tt).

@@ -8,9 +8,18 @@ xcex b1 e1 cap_cmim w=16u l=16u
 xrfeed vb1 b1 vss rsil w=0.5u l=143u
 
 * Q1, 30 emitters
-xq1a e2 b1 e1 vss npn13G2 Nx=10
-xq1b e2 b1 e1 vss npn13G2 Nx=10
-xq1c e2 b1 e1 vss npn13G2 Nx=10
+* Ten instances rather than three, because the kit draws HBT mismatch per
+* instance. Averaging Q1 over ten cuts the spread of Ic1 against the replica.
+xq1a e2 b1 e1 vss npn13G2 Nx=3
+xq1b e2 b1 e1 vss npn13G2 Nx=3
+xq1c e2 b1 e1 vss npn13G2 Nx=3
+xq1d e2 b1 e1 vss npn13G2 Nx=3
+xq1e e2 b1 e1 vss npn13G2 Nx=3
+xq1f e2 b1 e1 vss npn13G2 Nx=3
+xq1g e2 b1 e1 vss npn13G2 Nx=3
+xq1h e2 b1 e1 vss npn13G2 Nx=3
+xq1i e2 b1 e1 vss npn13G2 Nx=3
+xq1j e2 b1 e1 vss npn13G2 Nx=3
 
 * Q2 cascode, Q1's size so that Q4 gives Q3 Q1's Vce
 xq2a c2 vb2 e2 vss npn13G2 Nx=10

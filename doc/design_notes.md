@@ -95,7 +95,8 @@ rfout.
 
 | device | value | why |
 |---|---|---|
-| Q1, Q2 | 3 x npn13G2 Nx=10 each | lowest rb and re, Q2 equal to Q1 so that Q4 gives Q3 the Vce of Q1 |
+| Q1 | 10 x npn13G2 Nx=3 | 30 emitters for the lowest rb and re, ten instances for matching to the replica |
+| Q2 | 3 x npn13G2 Nx=10 | same emitter count as Q1, so Q4 gives Q3 the Vce of Q1, and less substrate capacitance at c2 |
 | Cex | cap_cmim 16 x 16 um, 0.38 pF | sets fT_eff and Gm (see Feasibility) |
 | Cin | cap_cmim 36 x 36 um, 1.94 pF | DC block, large so that Lb and its loss stay small |
 | Rfeed | rsil 0.5 x 143 um, 1.94 kohm | base feed from vb1 |
@@ -156,9 +157,12 @@ NF and K still met their rows at every corner.
 
 N = 15 with Q3 of two emitters. Rrep is 2163.7 um of 0.5 um rsil, which is exactly 15 times Rfeed
 once the contact resistance at each end (9 ohm) is counted. Re3 = 15 Rdc(Le) = 4.17 ohm, from rsil
-4 x 1.11 um. Rc of 10.54 um sets Icq to 5.83 mA at tt.
+4 x 1.11 um. Rc of 11.2 um sets Icq to 5.47 mA at tt.
 
 ### Results
+
+The figures of this section were taken on the first sized core (Q1 of 3 x Nx=10, Icq 5.83 mA) and
+are kept for the record. The present figures at every corner are in the README's table of results.
 
 On the schematic with the real bias, from `signoff sim signoff/onelna.toml sp noise stab coil`:
 
@@ -173,3 +177,43 @@ On the schematic with the real bias, from `signoff sim signoff/onelna.toml sp no
 S21 over 20 mismatch samples at tt spans 13.86 to 14.53 dB. The supply power at tt is 11.9 mW. B1 is
 smallest at 10 MHz, where the output looks into Lc and the supply through Cout and |S22| is within
 about 1e-7 of 1.
+
+## Bias
+
+The loop holds vc3 at vref = 0.7 vdd by driving vb1, so Ic3 = (vdd - vref)/Rc and Ic1 = 15 Ic3. A
+5-transistor sg13_hv OTA does this, with vc3 on its non-inverting input. Its output drives vb1, which
+carries the dominant pole Cc, and vb1 reaches Q1's base through Rfeed and the replica's base through
+Rrep = 15 Rfeed. The loop starts by itself: with vb1 low, Q3 is off, vc3 sits at vdd and the OTA
+pulls vb1 up.
+
+| part | size | why |
+|---|---|---|
+| OTA pair (xm1, xm2) | sg13_hv_nmos 200/0.5 um, ng=10 | Near weak inversion, so sourcing up to 17 uA of base current costs at most 12.5 mV of offset (Ic3 within 2.5%). The short L keeps its gate capacitance off vc3. |
+| mirror (xm3, xm4) | sg13_hv_pmos 40/0.5 um, ng=4 | Low Vsg keeps d1 at 0.77 V or more at ss_cold, so the pair stays saturated. |
+| tail (xmt), diode (xmtd), xrtl | 80/1 um against 20/1 um, rppd 0.5 x 44 um | 160 uA at tt, 123 uA at ss_cold, 208 uA at ff_hot, about 8 times the worst base current. Tail node at 0.37 V or more. |
+| Cc (xcc) | cap_cmim 200 x 200 um, 60 pF | Phase margin 65 deg at ff_cold, where the loop is fastest. 38 pF gave 62.5 deg. |
+| vref divider | pmos switch 20/0.45 um, rppd 0.5 x 50.8 um over 0.5 x 121 um | About 20 uA. The top resistor is shortened by the switch's 0.45 kohm on resistance. |
+| vb2 divider | pmos switch 80/0.45 um, rppd 2 x 7.2 um over 2 x 78 um, 5 pF bypass | 160 uA, Thevenin about 1 kohm. The unloaded ratio of 0.904 puts vb2 at 0.9 vdd at tt, and it stays within 15 mV of that. |
+| pd switches | nmos 2/0.45 um on vb1, vb2 and ntail, and the three pmos switches | pd drives them directly, with no inverter. Leakage is 3.4 nA or less. |
+| replica | Q3 of 2 x Nx=1, Q4 Nx=2, Crep 1 pF, Rrep = 15 Rfeed, Re3 = 15 Rdc(Le) | Q4 at vb2 gives Q3 the Vce of Q1 (within 2 mV) and keeps Q3's Miller capacitance off the loop. Without Crep the margin at ff_cold drops to 28 deg. |
+
+Bias currents at tt are 0.36 mA in the replica, 0.20 mA in the OTA, 0.16 mA in the vb2 divider and
+0.02 mA in the vref divider.
+
+The loop bench opens vb1 at the port between lna_bias and lna_core and uses Middlebrook's double
+injection (a series voltage source and a shunt current source, two .ac runs), so both sides stay
+loaded. A bench cannot open a net inside onelna, so the loop deck repeats the top cell with vb1 split,
+and tests/test_loop_bench.py checks that the copy matches spice/onelna.spice. The start-up bench ramps
+the supply over 1 us, raises pd from 21 to 41 us and stops at 61 us on a 10 ns step. The power bench
+runs 10 us on a 20 ns step and averages the last 2 us.
+
+### Mismatch
+
+The kit draws HBT mismatch as one area factor per instance with a sigma of 10%, whatever Nx is. The
+replica therefore sets the spread of Ic1, and the first sized design (Q1 of 3 x Nx=10, Q3 of one
+Nx=2) missed the power row over 20 samples at tt, at 13.92 mW. Q3 became two Nx=1 instances and Q1
+ten Nx=3 instances, which cut the sigma of the supply power from 0.59 to 0.48 mW, and Icq was cut
+from 5.83 to 5.47 mA (Rc from 10.54 to 11.2 um), which moved the mean from 11.85 to 11.21 mW. The
+worst of the 20 samples is now 12.36 mW. S21 at ss_hot fell from 12.28 to 12.02 dB and NF did not
+move. These runs were `signoff sim signoff/onelna.toml power --corner tt --samples 20` on the
+schematic.

@@ -1,4 +1,36 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix.
+Each entry gives what failed, its cause and its fix. Figures are from schematic runs.
 
+## Core and coils
+
+| what failed | cause | fix |
+|---|---|---|
+| NF of the first cut was 6.4 dB at ss_hot and 4.4 dB at tt (feasibility decks). | Cex sits outside the device's base and emitter resistances, so their noise is raised by about (C/Cpi)^2, and C was near 1.45 pF. | 30 emitters, Cex cut to 0.38 pF, Gm 58 mS at tt. NF is now 2.6 dB at ss_hot. |
+| S22 of the first cut was -1.3 dB at tt. | The collector saw only the loss of Lc (645 ohm) against an R'L of 100 ohm. | Rdamp (rppd, 230 ohm) across Lc, Cout 0.34 pF, Lc 1.75 nH. S22 is now -17 dB or better. |
+| K fell below 1 when inductance was added between Q2's bases and Rb2/Cb2 (scratch copies of the netlist, stab_wiring.py). | The lead inductance sits between the base and its damping. | Rb2 cut to 10 ohm, and a layout rule: Rb2 and Cb2 sit at Q2's bases. |
+| The coil bench read Q of 11.93, 11.40 and 9.49. | The turn capacitance at the driven end sits across the coil. | The ladder's own Q is raised so that the Q seen from one end is the specified one. |
+| The stab sweep ended at 39.8 GHz. | The points of a `dec` sweep fell short of 40 GHz. | The sweep stops at 40.2 GHz. |
+| The coil bench stopped with a sign-off error. | The deck never used {vdd}, and every deck must feed it. | A supply line was added. |
+| The ideal bias loop of the feasibility stand-in ran away (vb1 at 56 V). | The error fed to its ideal amplifier was unfiltered, so supply ripple on vref drove it. | The error is filtered before a unity buffer (feasibility deck only). |
+
+## Bias
+
+| what failed | cause | fix |
+|---|---|---|
+| vref was 1.226 V, not 0.7 vdd. | The 4 um PMOS pd switch above the divider dropped about 2.3 kohm worth. | A 20 um switch, and the top resistor shortened by its on resistance. |
+| vb2 was 1.435 V, not 0.9 vdd. | The pd switch dropped about 140 mV at 200 uA. | An 80 um switch, a 160 uA divider of about 1 kohm Thevenin resistance, unloaded ratio 0.904. |
+| vc3 sat 178 mV above vref at ss_hot. | The first OTA (small pair in strong inversion, 80 uA tail) could not source 16.6 uA of base current, and the mirror ate its headroom. | A wide pair near weak inversion, a 160 uA tail and a wider mirror. The offset is now -6.6 to +12.5 mV. |
+| Ic1/(N Ic3) was 1.042. | Re3 came out at 9.0 ohm, not 4.66 ohm, because the rsil contact resistance dominates a short resistor. | Re3 and Rrep are sized with the contact resistance counted. The ratio is within 0 to 1.4% over corners. |
+| Phase margin fell as the OTA pair grew. | A 400 x 1 um pair put about 1 pF of gate capacitance on vc3. | A 200 x 0.5 um pair, Cc of 60 pF, and Crep kept (without it the margin at ff_cold is 28 deg). |
+| power_mismatch missed, 13.92 mW and then 13.19 mW in the worst of 20 samples at tt. | The kit draws HBT mismatch as a 10% area factor per instance whatever Nx is, so a replica of one instance against a Q1 of three gave a ratio spread of 8%. | Q3 as two Nx=1 instances, Q1 as ten Nx=3 instances, and Icq cut from 5.83 to 5.47 mA. The worst sample is now 12.36 mW, with S21 at ss_hot still 12.0 dB. |
+
+## Benches and measurements
+
+| what failed | cause | fix |
+|---|---|---|
+| The noise bench's source resistor, set to 290 K with the instance parameter temp, gave 317 K of noise at 27 C. | In ngspice 45 that parameter acted as an offset. | Source and load are noiseless (noisy=0), and F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K. |
+| The large bench's post step found its window outside the record. | ngspice prints the stop time to six digits, so the run ended just short of 210 periods. | The run goes to 211 periods and measures periods 140 to 210. |
+| The -19 dBm gain moved by 0.01 dB when the step was halved. | The default reltol of 1e-3 is too loose for a 0.1 dB figure. | The large bench sets reltol=1e-4. |
+| K was 6% off at full precision where S12 S21 is tiny. | The textbook formula cancels when abs(S11), abs(S22) and abs(det S) are all near 1. | K and B1 come from an expanded form that keeps the small terms. |
+| A symmetric near-lossless tee never pushed K below 1 when S was rounded to 6 digits. | Rounding errors cancel to first order in a symmetric network. | The precision test uses an asymmetric reflective tee, where 6-digit S gives K - 1 = -0.026. |
