@@ -22,6 +22,8 @@ python3 $ROOT/benches/feasibility/stab_wiring.py 1p:1p 0.3n:20p 1n:20p 0.3n:40p 
 
 The first cut (24 emitters as 3 x Nx=8, Cex of 26 um, Lb 1.2 nH, Le 0.28 nH, Lc 2.9 nH, Rc 8.6 um
 long) was run through the same two decks with its own netlists and Rc, and then the chosen design.
+The chosen column is the core as sized here, with Q1 as 3 x Nx=10 and Icq of 5.8 mA. Q1 was later
+split into ten Nx=3 instances and Icq cut to 5.47 mA for the power spread (see Bias, Mismatch).
 
 | ideal bias | first cut | chosen |
 |---|---|---|
