@@ -1,28 +1,51 @@
-# onelna: benches, tests and sign-off
+# onelna: benches, layouts, tests and sign-off
 
-CONFIG  := signoff/onelna.toml
+CONFIGS := signoff/onelna.toml signoff/onelna_core.toml signoff/onelna_bias.toml
 BENCHES := sp noise stab coil large power loop startup
+CELLS   := lna_core lna_bias
 PYTHON  ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all build pytest signoff test clean
+.PHONY: all setup build layout pytest signoff test crossings clean
 
 # every bench at tt
 all: build
 	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	    signoff sim signoff/onelna.toml $$bench --corner tt || exit 1; \
 	done
 
-build:
+# Python packages, once per checkout
+setup: build/.requirements
+
+build/.requirements: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+build: setup layout
 	$(PYTHON) -m compileall -q onelna
 	sh tests/cases/make_cases.sh
+
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/*.py
+	mkdir -p build/layout
+	klayout -zz -r $< -rd output=$@
 
 pytest: build
 	$(PYTHON) -m pytest -q
 
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
+
+# short benches at the corner crossings, outside CI
+crossings: build
+	$(PYTHON) -m onelna.crossings --output doc/crossings.md
 
 clean:
 	rm -rf build

@@ -33,7 +33,15 @@ xm3 d1 d1 vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
 xm4 vb1 d1 vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
 
 * Cc, the dominant pole, 60 pF
-xcc vb1 vss cap_cmim w=200u l=200u
+* Eight units, because the kit allows at most 5,625 um2 in one MIM (MIM.g).
+xcc1 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc2 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc3 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc4 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc5 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc6 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc7 vb1 vss cap_cmim w=70.7u l=70.7u
+xcc8 vb1 vss cap_cmim w=70.7u l=70.7u
 
 * pd pull-downs
 xmnb1 vb1 pd vss vss sg13_hv_nmos w=2u l=0.45u

@@ -22,12 +22,18 @@ xq1i e2 b1 e1 vss npn13G2 Nx=3
 xq1j e2 b1 e1 vss npn13G2 Nx=3
 
 * Q2 cascode, Q1's size so that Q4 gives Q3 Q1's Vce
-xq2a c2 vb2 e2 vss npn13G2 Nx=10
-xq2b c2 vb2 e2 vss npn13G2 Nx=10
-xq2c c2 vb2 e2 vss npn13G2 Nx=10
-* Rb2 damps Q2's base against the inductance of the vb2 feed
-xrb2 vb2 b2x vss rsil w=4u l=4.45u
-xcb2 b2x vss cap_cmim w=36u l=36u
+* Each instance has its own Rb2 and Cb2 (30 ohm, 0.65 pF, 10 ohm and 1.94 pF
+* in all), drawn at its base. The extraction cannot see the inductance of a
+* lead between a base and its damping, and 50 pH there takes K below 1.
+xq2a c2 b2a e2 vss npn13G2 Nx=10
+xrb2a vb2 b2a vss rsil w=2u l=7.32u
+xcb2a b2a vss cap_cmim w=20.8u l=20.8u
+xq2b c2 b2b e2 vss npn13G2 Nx=10
+xrb2b vb2 b2b vss rsil w=2u l=7.32u
+xcb2b b2b vss cap_cmim w=20.8u l=20.8u
+xq2c c2 b2c e2 vss npn13G2 Nx=10
+xrb2c vb2 b2c vss rsil w=2u l=7.32u
+xcb2c b2c vss cap_cmim w=20.8u l=20.8u
 
 * output
 * Rdamp across Lc brings the collector's own resistance down to R'L (about
@@ -37,7 +43,23 @@ xcout c2 out cap_cmim w=15u l=15u
 xcdec vdd vss cap_cmim w=58u l=58u
 
 * replica, 1/15 of Q1
-xrrep vb1 b3 vss rsil w=0.5u l=2163.7u
+* Rrep is 15 series units of Rfeed's own size, so the ratio is a unit count
+* and the layout can interdigitate both in one array.
+xrrep1 vb1 r1 vss rsil w=0.5u l=143u
+xrrep2 r1 r2 vss rsil w=0.5u l=143u
+xrrep3 r2 r3 vss rsil w=0.5u l=143u
+xrrep4 r3 r4 vss rsil w=0.5u l=143u
+xrrep5 r4 r5 vss rsil w=0.5u l=143u
+xrrep6 r5 r6 vss rsil w=0.5u l=143u
+xrrep7 r6 r7 vss rsil w=0.5u l=143u
+xrrep8 r7 r8 vss rsil w=0.5u l=143u
+xrrep9 r8 r9 vss rsil w=0.5u l=143u
+xrrep10 r9 r10 vss rsil w=0.5u l=143u
+xrrep11 r10 r11 vss rsil w=0.5u l=143u
+xrrep12 r11 r12 vss rsil w=0.5u l=143u
+xrrep13 r12 r13 vss rsil w=0.5u l=143u
+xrrep14 r13 r14 vss rsil w=0.5u l=143u
+xrrep15 r14 b3 vss rsil w=0.5u l=143u
 xcrep vb1 b3 cap_cmim w=26u l=26u
 * Two Nx=1 instances, because the kit draws its HBT mismatch as one area
 * factor per instance whatever Nx is.
