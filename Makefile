@@ -7,7 +7,7 @@ PYTHON  ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup build layout pytest signoff test crossings clean
+.PHONY: all setup build layout pytest latchup signoff test crossings lead-stab layout-png clean
 
 # every bench at tt
 all: build
@@ -41,11 +41,27 @@ signoff: build
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+# substrate-tie distance (LU.b) of every drawn cell
+latchup: layout
+	$(PYTHON) -m onelna.latchup $(CELLS:%=build/layout/%.gds)
 
-# short benches at the corner crossings, outside CI
+test: pytest latchup signoff
+
+# short benches at the corner crossings, schematic and extracted, outside CI
 crossings: build
+	$(PYTHON) -m onelna.crossings --output doc/crossings.md --schematic
 	$(PYTHON) -m onelna.crossings --output doc/crossings.md
+
+# the layout pictures in doc/
+layout-png: layout
+	for cell in $(CELLS); do \
+	    klayout -zz -r layout/snapshot.py -rd input=build/layout/$$cell.gds -rd output=doc/$${cell}_layout.png || exit 1; \
+	done
+
+# stab at ss_hot and ff_cold with the drawn Q2 base leads put back, outside CI
+lead-stab: build
+	signoff sim signoff/onelna.toml stab --corner ss_hot,ff_cold --samples 0 -j 2 --out build/leads
+	$(PYTHON) -m onelna.leads build/leads build/layout/lna_core.leads
 
 clean:
 	rm -rf build

@@ -16,9 +16,8 @@ xlc vdd c2 vss lna_coil l={lc_l} q={lc_q} cturn={lc_cturn}
 xcore in e1 c2 rfout vb1_core vb2 vc3 vdd vss lna_core
 xbias vdd vss pd vb1_bias vb2 vc3 lna_bias
 
-* wire loads, estimates
-cw_in in vss 20f
-cw_c2 c2 vss 15f
+* vb1 line between the cells, an estimate
+* The wiring inside lna_core and lna_bias comes from their extracted netlists.
 cw_vb1 vb1_bias vss 10f
 .ends onelna_loop
 

@@ -29,22 +29,17 @@ cpad_out rfout 0 30f
 
 .control
 set num_threads=1
-* Q1 is ten instances, xq1a to xq1j
-save all
-foreach unit a b c d e f g h i j
-  save @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
-end
-save @q.xdut.xcore.xq3a.qnpn13g2[ic] @q.xdut.xcore.xq3b.qnpn13g2[ic]
+* The drawn core's Q1 and Q3 instances have no names of their own after
+* extraction, so Q1 is read as the DC current of Le (its emitter current) and
+* Q3 as the emitter current of the cascode Q4 above it.
+save all @r.xdut.xle.rdc[i] @q.xdut.xcore.xq4.qnpn13g2[ie]
 run
 
-* Emitter ratio of Q1 to Q3 (30 emitters in xq1a to xq1j against two in xq3a and xq3b)
+* Emitter ratio of Q1 to Q3 (30 emitters against two)
 let n_ratio = 15
 
-let ic1 = 0 * time
-foreach unit a b c d e f g h i j
-  let ic1 = ic1 + @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
-end
-let ic3 = @q.xdut.xcore.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xq3b.qnpn13g2[ic]
+let ic1 = @r.xdut.xle.rdc[i]
+let ic3 = -@q.xdut.xcore.xq4.qnpn13g2[ie]
 let pdc = -i(vsup) * v(vsup)
 let vc3_err = v(xdut.vc3) - v(xdut.xbias.vref)
 
@@ -54,6 +49,7 @@ let ic1_end = mean(ic1 * end_window) / mean(end_window)
 let ic3_end = mean(ic3 * end_window) / mean(end_window)
 
 let pdc_mw = 1000 * mean(pdc * end_window) / mean(end_window)
+* Q1's side includes its base current, so this reads about 1/beta (0.4%) high.
 let ratio_err_pct = 100 * (ic1_end / (n_ratio * ic3_end) - 1)
 let vc3_err_mv = 1000 * mean(vc3_err * end_window) / mean(end_window)
 let ic1_ma = 1000 * ic1_end

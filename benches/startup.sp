@@ -29,17 +29,14 @@ cpad_out rfout 0 30f
 
 .control
 set num_threads=1
-* Q1 is ten instances, xq1a to xq1j
-save all
-foreach unit a b c d e f g h i j
-  save @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
-end
+* Q1's instances have no names of their own in the drawn core, so the core
+* current is read as the DC current of Le.
+save all @r.xdut.xle.rdc[i]
 run
 
-let icore = 0 * time
-foreach unit a b c d e f g h i j
-  let icore = icore + @q.xdut.xcore.xq1{$unit}.qnpn13g2[ic]
-end
+* as a plain vector, which the raw file keeps under its own name
+let icore = @r.xdut.xle.rdc[i]
+settype notype icore
 let isupply = -i(vsup)
 
 set filetype=binary

@@ -111,3 +111,82 @@ Second review
      - The coil is a series R-L ladder whose Q equals the specified Q at 6.985 GHz and rises above
        the band, so the stability bench sees no damping that a real coil lacks.
      - row coil_loss (coil bench, loss above the band against 1/f); rows stab_k and stab_b1
+
+Review of the first cut
+-----------------------
+
+The schematic of the first cut was read with its benches, waveforms and sign-off report, after it met
+every locked row at the five corners and over 20 mismatch samples. Each finding below is fixed in the
+design and covered by the run or test named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4
+     - S21 at ss_hot was 12.02 dB against 11 dB, and gain spread 3.4 dB over the corners because the
+       core current follows 0.3 vdd / Rc and not VT. All three coils 20% high plus the worst
+       mismatch sample at ss_hot left 11.015 dB, before extraction took its share.
+     - major
+     - The top resistor of the vref divider is rsil over an rppd bottom, so the core current rises
+       with temperature (Ic1 at ss_hot from 4.63 to 5.30 mA), and the coils were retuned against the
+       extracted core. The attempts are recorded in the design notes.
+     - row s21 on the extracted view at every corner (12.81 dB at ss_hot); the attempts' runs in
+       the design notes
+   * - R5
+     - Cc was one 200 x 200 um MIM capacitor, and the kit allows at most 5,625 um2 in one MIM device
+       (MIM.g), so the bias block could not pass DRC.
+     - blocker
+     - Cc is eight repeated 70.7 x 70.7 um units. Every other MIM is below the same area.
+     - drc of signoff/onelna_bias.toml; row loop_pm at every corner
+   * - R6
+     - Rrep was one rsil body 2.16 mm long, so its ratio to Rfeed rested on end effects and on
+       gradients across 2 mm, and it could not be interdigitated with Rfeed.
+     - major
+     - Rrep is 15 series units of Rfeed's own size, drawn with Rfeed in one interdigitated array with
+       a dummy at each end.
+     - power bench ratio_err_pct; lvs of signoff/onelna_core.toml
+   * - R7
+     - The extraction keeps capacitance only, so the stab bench reads the same K however far Q2's
+       bases sit from Rb2 and Cb2, and 50 pH there takes K to 0.77 at 40 GHz. Three Nx=10 instances
+       make a row about 65 um long against one Cb2.
+     - major
+     - Each Q2 instance has its own Rb2 and Cb2 at its base. The layout script prints every lead the
+       extraction cannot model and fails when a Q2 base lead passes 20 um.
+     - make layout; the stab run with the printed lead inductances in the design notes
+   * - R8
+     - Crossings run before the last schematic changes would describe a circuit that no longer
+       exists.
+     - major
+     - The crossings run after the schematic changes, and once more on the extracted view.
+     - make crossings, both runs in doc/crossings.md
+   * - R9
+     - The specification asks for LU.b and wide-line spacing in a script of our own. The kit's deck
+       checks the wide-line rules exactly, but its LU.b covers only MOS N+ active and passes a
+       polygon that touches the 20 um zone anywhere, so HBTs and the far parts of large N+ areas go
+       unchecked.
+     - major
+     - onelna/latchup.py measures the largest distance from any part of N+ active outside a well to a
+       contacted substrate tie. Wide-line spacing is left to the kit's deck that signoff runs.
+     - tests/test_latchup.py; make latchup in make test
+   * - R10
+     - A circuit fault planted in the schematic of a drawn cell changes nothing that is simulated,
+       since the extracted netlist comes from the layout, or it breaks LVS, which is a crash and no
+       catch.
+     - major
+     - Faults are planted where the simulation sees them: in a layout script with build = "make
+       layout", in the top netlist, or in lna_bias where signoff/onelna_core.toml simulates its
+       schematic.
+     - the faults check of signoff/onelna_bias.toml, whose layout fault leaves out the vias under the
+       capacitor islands; the two circuit faults are listed in signoff/pending
+   * - R11
+     - On a fresh machine make stopped at the stab bench with no scikit-rf, because only .ci/run
+       installed the Python packages.
+     - minor
+     - make installs requirements.txt once per checkout (make setup) before it builds anything.
+     - make test and .ci/run on a fresh clone with an empty HOME

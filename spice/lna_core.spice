@@ -4,7 +4,7 @@
 * input: dc block, base feed, Cex
 xcin in b1 cap_cmim w=36u l=36u
 * Cex sets C = Cpi + Cex, hence fT_eff, Gm and the input match
-xcex b1 e1 cap_cmim w=16u l=16u
+xcex b1 e1 cap_cmim w=15.3u l=15.3u
 xrfeed vb1 b1 vss rsil w=0.5u l=143u
 
 * Q1, 30 emitters
@@ -63,8 +63,12 @@ xrrep15 r14 b3 vss rsil w=0.5u l=143u
 xcrep vb1 b3 cap_cmim w=26u l=26u
 * Two Nx=1 instances, because the kit draws its HBT mismatch as one area
 * factor per instance whatever Nx is.
-xq3a c3 b3 e3 vss npn13G2 Nx=1
-xq3b c3 b3 e3 vss npn13G2 Nx=1
-xre3 e3 vss vss rsil w=4u l=1.11u
+xq3a c3 b3 e3a vss npn13G2 Nx=1
+xq3b c3 b3 e3b vss npn13G2 Nx=1
+* Re3 = 15 Rdc(Le) = 3.53 ohm at 0.17 nH, split so that each Q3 has its own half
+* (7.06 ohm). Two devices on the same nets would be merged by LVS into one,
+* with one mismatch draw.
+xre3a e3a vss vss rsil w=2u l=0.74u
+xre3b e3b vss vss rsil w=2u l=0.74u
 xq4 vc3 vb2 c3 vss npn13G2 Nx=2
 .ends lna_core

@@ -5,3 +5,4 @@ cd "$(dirname "$0")"
 for deck in tee_sp.cir reflect_sp.cir active_sp.cir rc_tran.cir noise_shunt.cir; do
     ngspice -b "$deck" > /dev/null
 done
+python3 latchup_cases.py .

@@ -24,9 +24,9 @@ channel barely moves its operating point.
 
 | block | file | ports | contents |
 |---|---|---|---|
-| onelna | spice/onelna.spice | rfin rfout vdd vss pd | lna_core, lna_bias, the three coils, estimated wire loads |
-| lna_core | spice/lna_core.spice | in e1 c2 out vb1 vb2 vc3 vdd vss | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp, Cdec |
-| lna_bias | spice/lna_bias.spice | vdd vss pd vb1 vb2 vc3 | OTA, tail bias, Rc, vref and vb2 dividers, Cc, power-down switches |
+| onelna | spice/onelna.spice | rfin rfout vdd vss pd | lna_core, lna_bias, the three coils, the estimated vb1 line between the cells |
+| lna_core | spice/lna_core.spice, layout/lna_core.py | in e1 c2 out vb1 vb2 vc3 vdd vss | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp, Cdec |
+| lna_bias | spice/lna_bias.spice, layout/lna_bias.py | vdd vss pd vb1 vb2 vc3 | OTA, tail bias, Rc, vref and vb2 dividers, Cc, power-down switches |
 | lna_coil | spice/lna_coil.spice | p n vss | lumped coil: DC resistance and an R-L ladder whose Q is the specified one at 6.985 GHz and rises above the band, turn capacitance at each end |
 
 | pin | function |
@@ -38,61 +38,80 @@ channel barely moves its operating point.
 
 ## Results
 
-Every row of the specification's limits, from `signoff run signoff/onelna.toml` on the schematic of
-lna_core and lna_bias (no layout is drawn yet), at the five corners tt, ss_cold, ss_hot, ff_cold and
-ff_hot, with 20 fixed-seed mismatch samples at tt where a row asks for them. The worst value and its
-corner are given.
+Every row of the specification's limits, from `signoff run signoff/onelna.toml` (run A below) with
+lna_core and lna_bias drawn and extracted and the coils attached, at the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot, with 20 fixed-seed mismatch samples at tt where a row asks for them. The
+worst value, its corner and its margin to the limit are given. The model rows wait for the Python
+model.
 
-| row | figure | limit | worst | at | view |
-|---|---|---|---|---|---|
-| s21 | S21 at 6.985 GHz | >= 11 dB | 12.02 dB | ss_hot | schematic |
-| nf | NF over the band, from .noise | <= 4.0 dB | 2.64 dB | ss_hot | schematic |
-| s11 | S11 over the band | <= -8 dB | -13.4 dB | ss_hot | schematic |
-| gain_m19 | gain change from -40 to -19 dBm input | <= 1 dB | 0.15 dB | ss_hot | schematic |
-| ip1db | iP1dB, from the model | >= -19 dBm | not measured | | model not built |
-| iip3 | IIP3, from the model | >= -10 dBm | not measured | | model not built |
-| power | supply power at idle | <= 13 mW | 11.21 mW | tt | schematic |
-| main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 13.90 dB | tt | schematic |
-| main | transient gain, -40 dBm tone, loop live | >= 11 dB | 12.02 dB | ss_hot | schematic |
-| vce_hot | largest Vce at -19 dBm, hot corners | <= 1.6 V | 1.21 V | ff_hot | schematic |
-| vce_cold | smallest Vce at -19 dBm, cold corners | >= 0.4 V | 0.62 V | ss_cold | schematic |
-| stab_k | Rollett K, 10 MHz to 40 GHz | >= 1 | 18.3 | ss_hot | schematic |
-| stab_b1 | B1, 10 MHz to 40 GHz | >= 0 | 3.0e-7 | ff_cold | schematic |
-| loop_pm | phase margin of the bias loop | >= 45 deg | 65.1 deg | ff_cold | schematic |
-| startup | settling after supply ramp and pd falling | <= 10 us | 0.32 us | ss_hot | schematic |
-| pd_off | supply current with pd high | <= 10 uA | 0.0034 uA | ff_hot | schematic |
-| model_agree | model against transistors at -19 dBm | <= 0.5 dB | not measured | | model not built |
-| power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.36 mW | tt sample 1 | schematic |
-| s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 13.68 dB | tt sample 5 | schematic |
-| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | not measured | | model not built |
-| nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.78 dB | tt | schematic |
-| vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.37 V | ff_cold | schematic |
+| row | figure | limit | worst | at | margin | view | run |
+|---|---|---|---|---|---|---|---|
+| s21 | S21 at 6.985 GHz | >= 11 dB | 12.81 dB | ss_hot | 1.81 dB | extracted | A |
+| nf | NF over the band, from .noise | <= 4.0 dB | 2.64 dB | ss_hot | 1.36 dB | extracted | A |
+| s11 | S11 over the band | <= -8 dB | -11.14 dB | ss_hot | 3.14 dB | extracted | A |
+| gain_m19 | gain change from -40 to -19 dBm input | <= 1 dB | 0.17 dB | ss_hot | 0.83 dB | extracted | A |
+| ip1db | iP1dB, from the model | >= -19 dBm | not measured | | | model not built | |
+| iip3 | IIP3, from the model | >= -10 dBm | not measured | | | model not built | |
+| power | supply power at idle | <= 13 mW | 11.45 mW | tt | 1.55 mW | extracted | A |
+| main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.27 dB | tt | 3.27 dB | extracted | A |
+| main | transient gain, -40 dBm tone, loop live | >= 11 dB | 12.81 dB | ss_hot | 1.81 dB | extracted | A |
+| vce_hot | largest Vce at -19 dBm, hot corners | <= 1.6 V | 1.23 V | ff_hot | 0.37 V | extracted | A |
+| vce_cold | smallest Vce at -19 dBm, cold corners | >= 0.4 V | 0.62 V | ss_cold | 0.22 V | extracted | A |
+| stab_k | Rollett K, 10 MHz to 40 GHz | >= 1 | 4.72 | ss_hot | 3.72 | extracted | A |
+| stab_b1 | B1, 10 MHz to 40 GHz | >= 0 | 2.9e-7 | ff_cold | 2.9e-7 | extracted | A |
+| loop_pm | phase margin of the bias loop | >= 45 deg | 66.2 deg | ff_cold | 21.2 deg | extracted | A |
+| startup | settling after supply ramp and pd falling | <= 10 us | 0.35 us | ss_hot | 9.65 us | extracted | A |
+| pd_off | supply current with pd high | <= 10 uA | 0.0034 uA | ff_hot | 10.0 uA | extracted | A |
+| model_agree | model against transistors at -19 dBm | <= 0.5 dB | not measured | | | model not built | |
+| power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.24 mW | tt sample 11 | 0.76 mW | extracted | A |
+| s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 13.81 dB | tt sample 18 | 2.81 dB | extracted | A |
+| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | not measured | | | model not built | |
+| nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.84 dB | tt | 1.16 dB | extracted | A |
+| vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.36 V | ff_cold | 0.24 V | extracted | A |
 
-Rows of the project's own configuration:
+Rows of the project's own configuration and of the drawn blocks' own configurations:
 
-| row | figure | limit | worst | at | view |
-|---|---|---|---|---|---|
-| s22 | S22 over the band | <= -8 dB | -17.0 dB | ss_hot | schematic |
-| coil_loss | coil loss from 7.065 to 40 GHz against 1/f from 6.985 GHz | <= 1 | 0.998 | every corner | coil model |
+| row | figure | limit | worst | at | margin | view | run |
+|---|---|---|---|---|---|---|---|
+| s22 | S22 over the band | <= -8 dB | -14.02 dB | ss_hot | 6.02 dB | extracted | A |
+| coil_loss | coil loss from 7.065 to 40 GHz against 1/f from 6.985 GHz | <= 1 | 0.998 | every corner | 0.002 | coil model | A |
+| s21 (onelna_core) | S21 with lna_core drawn, lna_bias as schematic | >= 11 dB | 12.80 dB | ss_hot | 1.80 dB | lna_core extracted | B |
+| loop_pm (onelna_bias) | phase margin with lna_bias drawn, lna_core as schematic | >= 45 deg | 66.6 deg | ff_cold | 21.6 deg | lna_bias extracted | C |
 
-The B1 minimum lies at 10 MHz, where both ports look into their DC blocks and B1 is a difference of
-numbers near 1. It is computed from complex S at full precision. What is not built yet is listed in
-signoff/pending, which CI prints: the Python model and its rows, the layouts and their extracted
-configuration, the planted faults, the plain-feed comparison and the datasheet.
+The runs are those that CI makes, here from the committed sources: A is `signoff run
+signoff/onelna.toml`, B is `signoff run signoff/onelna_core.toml` and C is `signoff run
+signoff/onelna_bias.toml`, each on the GDS that `make layout` writes. B and C also pass DRC and
+LVS. The B1 minimum lies at 10 MHz, where both ports look into their DC blocks and B1 is a difference
+of numbers near 1. It is computed from complex S at full precision. doc/crossings.md holds the short
+benches at the corner crossings, on the schematic and on the extracted view. What is not built yet is
+listed in signoff/pending, which CI prints: the Python model and its rows, the plain-feed
+comparison, the two circuit faults and the datasheet.
+
+## Layout rules
+
+The kit's DRC deck that signoff runs checks the wide-line spacing rules (M1.e, M1.f, M2.e and up,
+TM2.bR) exactly, so the project has no copy of them. Its latch-up rule LU.b looks only at the N+
+active of MOS devices and passes a polygon that touches the 20 um zone anywhere. `make latchup`
+(onelna/latchup.py, part of `make test`) measures instead, on every drawn cell, the largest distance
+from any point of N+ active outside an NWell to a contacted P+ substrate tie, HBTs included, and
+fails above 20 um.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45
-and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45,
+KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | runs every bench at tt and prints its figures |
-| `make test` | the test command: builds the test inputs, runs pytest, then `signoff run signoff/onelna.toml` |
-| `.ci/run` | installs the Python packages of requirements.txt and runs `make test` |
+| `make` | installs the Python packages once, draws the layouts and runs every bench at tt |
+| `make test` | the test command: installs the packages once, draws the layouts, builds the test inputs, runs pytest and the substrate-tie check, then `signoff run` on signoff/onelna.toml, signoff/onelna_core.toml and signoff/onelna_bias.toml |
+| `.ci/run` | installs make and the Python packages, runs `make test` and prints its time |
+| `make crossings` | the short benches at the corner crossings, into doc/crossings.md (outside CI) |
+| `make lead-stab` | the stab bench at ss_hot and ff_cold with the drawn Q2 base leads put back (outside CI) |
+| `make layout-png` | the layout pictures in doc/ |
 
 The measurements that the benches call (tone amplitude, K and B1, NF, phase margin, settling) live in
 the Python package onelna/ and are tested under tests/. doc/design_notes.md records how the core and
-bias were sized, doc/design_review.rst the faults found in the plan and what covers each, and
+bias were sized and drawn, doc/design_review.rst the faults found in the plan and what covers each, and
 doc/failures.md the design failures met so far.

@@ -102,11 +102,11 @@ rfout.
 | Cex | cap_cmim 16 x 16 um, 0.38 pF | sets fT_eff and Gm (see Feasibility) |
 | Cin | cap_cmim 36 x 36 um, 1.94 pF | DC block, large so that Lb and its loss stay small |
 | Rfeed | rsil 0.5 x 143 um, 1.94 kohm | base feed from vb1 |
-| Rb2, Cb2 | rsil 4 x 4.45 um (10 ohm), cap_cmim 36 um | RF ground and damping at Q2's base |
+| Rb2, Cb2 | three of each, one at every Q2 instance: rsil 2 x 7.32 um (30 ohm), cap_cmim 20.8 um | RF ground and damping at Q2's base, 10 ohm and 1.94 pF in all |
 | Rdamp | rppd 4 x 3.28 um, 230 ohm | brings the collector's own resistance down to R'L |
 | Cout | cap_cmim 15 x 15 um, 0.34 pF | with Lc, matches 50 ohm up to R'L of 149 ohm |
-| Lb | 1.22 nH, Q 12, 20 fF | input match, centred between ss_hot and ff_cold |
-| Le | 0.201 nH, Q 9.5, 10 fF | Re(Zin) near 50 ohm |
+| Lb | 1.12 nH, Q 12, 20 fF | input match, centred between ss_hot and ff_cold |
+| Le | 0.18 nH, Q 9.5, 10 fF | Re(Zin) a little under 50 ohm at tt, for Gm (see Gain at hot) |
 | Lc | 1.75 nH, Q 11.5, 25 fF | resonates the collector node with Cout's shunt part |
 
 ### Output match
@@ -157,9 +157,11 @@ NF and K still met their rows at every corner.
 
 ### Replica sizes
 
-N = 15 with Q3 of two emitters. Rrep is 2163.7 um of 0.5 um rsil, which is exactly 15 times Rfeed
-once the contact resistance at each end (9 ohm) is counted. Re3 = 15 Rdc(Le) = 4.17 ohm, from rsil
-4 x 1.11 um. Rc of 11.2 um sets Icq to 5.47 mA at tt.
+N = 15 with Q3 of two emitters. Rrep is 15 series units of Rfeed's own size (rsil 0.5 x 143 um), so
+the ratio is a unit count, contacts included, and the layout draws all 16 units in one interdigitated
+array with a dummy at each end. Re3 = 15 Rdc(Le) = 4.17 ohm, from rsil
+4 x 1.11 um, sized for Le of 0.201 nH. Le is now 0.18 nH and Re3 was kept, so Ic1/(15 Ic3) sits 0.7% high
+at tt and within 1.3% at every corner. Rc of 11.2 um sets Icq to 5.47 mA at tt.
 
 ### Results
 
@@ -193,14 +195,14 @@ pulls vb1 up.
 | OTA pair (xm1, xm2) | sg13_hv_nmos 200/0.5 um, ng=10 | Near weak inversion, so sourcing up to 17 uA of base current costs at most 12.5 mV of offset (Ic3 within 2.5%). The short L keeps its gate capacitance off vc3. |
 | mirror (xm3, xm4) | sg13_hv_pmos 40/0.5 um, ng=4 | Low Vsg keeps d1 at 0.77 V or more at ss_cold, so the pair stays saturated. |
 | tail (xmt), diode (xmtd), xrtl | 80/1 um against 20/1 um, rppd 0.5 x 44 um | 160 uA at tt, 123 uA at ss_cold, 208 uA at ff_hot, about 8 times the worst base current. Tail node at 0.37 V or more. |
-| Cc (xcc) | cap_cmim 200 x 200 um, 60 pF | Phase margin 65 deg at ff_cold, where the loop is fastest. 38 pF gave 62.5 deg. |
-| vref divider | pmos switch 20/0.45 um, rppd 0.5 x 50.8 um over 0.5 x 121 um | About 20 uA. The top resistor is shortened by the switch's 0.45 kohm on resistance. |
+| Cc (xcc1 to xcc8) | eight cap_cmim 70.7 x 70.7 um units, 60 pF in all | Phase margin 65 deg at ff_cold, where the loop is fastest. 38 pF gave 62.5 deg. |
+| vref divider | pmos switch 20/0.45 um, rsil 0.5 x 364 um over rppd 0.5 x 24.2 um | About 100 uA. The rsil top resistor makes Icq rise with temperature (see Gain at hot). It is shortened by the switch's 0.45 kohm on resistance. |
 | vb2 divider | pmos switch 80/0.45 um, rppd 2 x 7.2 um over 2 x 78 um, 5 pF bypass | 160 uA, Thevenin about 1 kohm. The unloaded ratio of 0.904 puts vb2 at 0.9 vdd at tt, and it stays within 15 mV of that. |
 | pd switches | nmos 2/0.45 um on vb1, vb2 and ntail, and the three pmos switches | pd drives them directly, with no inverter. Leakage is 3.4 nA or less. |
 | replica | Q3 of 2 x Nx=1, Q4 Nx=2, Crep 1 pF, Rrep = 15 Rfeed, Re3 = 15 Rdc(Le) | Q4 at vb2 gives Q3 the Vce of Q1 (within 2 mV) and keeps Q3's Miller capacitance off the loop. Without Crep the margin at ff_cold drops to 28 deg. |
 
 Bias currents at tt are 0.36 mA in the replica, 0.20 mA in the OTA, 0.16 mA in the vb2 divider and
-0.02 mA in the vref divider.
+0.10 mA in the vref divider.
 
 The loop bench opens vb1 at the port between lna_bias and lna_core and uses Middlebrook's double
 injection (a series voltage source and a shunt current source, two .ac runs), so both sides stay
@@ -219,3 +221,186 @@ from 5.83 to 5.47 mA (Rc from 10.54 to 11.2 um), which moved the mean from 11.85
 worst of the 20 samples is now 12.36 mW. S21 at ss_hot fell from 12.28 to 12.02 dB and NF did not
 move. These runs were `signoff sim signoff/onelna.toml power --corner tt --samples 20` on the
 schematic.
+
+## Gain at hot
+
+With Icq = 15 (vdd - vref) / Rc and an rppd Rc, the core current follows the supply and the resistor
+corner but hardly the temperature, so gm = Ic/VT of Q1 falls by 16% from 27 to 85 C and the worst S21
+was 11.98 dB at ss_hot. The layout will add capacitance at b1, e2 and c2, so we aimed at about 12.9 dB
+worst on the schematic to keep 12.5 dB on the extracted view. Each attempt was run on a copy of the
+schematic with `signoff sim signoff/onelna.toml sp noise power loop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`.
+
+| attempt | change | S21 tt | ss_cold | ss_hot | ff_cold | ff_hot | S11 worst | S22 worst | Ic1 ss_hot | power tt |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before | Le 0.201 nH, Lb 1.22 nH | 13.89 | 13.89 | 11.98 | 15.37 | 14.01 | -13.1 | -16.9 | 4.63 mA | 11.21 mW |
+| 1 | Rc as rhigh 2 x 1.9 um | 14.03 | 13.02 | 12.26 | 15.49 | 15.09 | -13.9 | -16.9 | 4.93 mA | 11.62 mW |
+| 2a | Le 0.18 nH, Lb 1.12 nH | 14.32 | 14.32 | 12.35 | 15.88 | 14.44 | -12.0 | -16.9 | 4.64 mA | 11.24 mW |
+| 2b | Le 0.19 nH, Lb 1.12 nH, Rdamp 4 x 4.4 um | 14.95 | 14.85 | 12.93 | 16.56 | 15.17 | -12.7 | -12.9 | 4.63 mA | 11.23 mW |
+| 3a | vref divider of rsil over rppd | 13.92 | 13.49 | 12.56 | 14.87 | 14.26 | -14.8 | -16.9 | 5.29 mA | 11.43 mW |
+| 3b, kept | 3a with Le 0.18 nH, Lb 1.12 nH | 14.35 | 13.91 | 12.94 | 15.36 | 14.70 | -13.4 | -16.9 | 5.30 mA | 11.46 mW |
+
+S21 is in dB at 6.985 GHz. The worst S11 and S22 are at ss_hot in every line.
+
+In attempt 1, Rc became rhigh (-2300 ppm/K). The kit's model spreads rhigh by about 24% either way
+between its corners at 85 C (1540 ohm at wcs against 1246 ohm typical, for 2 x 1.9 um), and at ss_hot
+that spread cancels most of the temperature slope. Ic1 rose only from 4.63 to 4.93 mA there, while at
+ff_hot both add and Ic1 reached 9.09 mA (19.2 mW). ss_cold fell to 3.71 mA.
+
+Attempt 2 retuned the coils. A smaller Le leaves Re(Zin) under 50 ohm and raises Gm, which is about
+wT_eff / (w0 (Rs + wT_eff Le)). A grid over Le (0.17 to 0.19 nH), Lb (1.12 to 1.22 nH), Lc (1.70 to
+1.80 nH) and Rdamp (3.28 to 4.4 um long) found no point above 12.37 dB with the coils alone while S11
+and S22 stayed at -12 dB or better at every corner. S11 at ss_hot, where wT_eff is lowest, runs out
+first. A longer Rdamp damps the collector less than R'L and reaches 12.93 dB (2b), but S22 and S11
+fall to about -12.8 dB at ss_hot and a core device changes.
+
+Attempt 3 makes vref track temperature. The top resistor of the vref divider is rsil (+3100 ppm/K)
+over an rppd bottom (+170 ppm/K), so the share (vdd - vref) / vdd is 0.302 at tt, 0.344 at ss_hot
+and 0.268 at ss_cold. Both resistors move the same way between the resistor corners, so most of their
+spread cancels in the ratio, and what is left raises the current at the slow corners. At 7 ohm/sq the rsil
+needs a lower-impedance divider, so it now draws 100 uA instead of 20 uA, which costs 0.15 mW. The
+flatter gm also narrows the spread of wT_eff over the corners, and S11 at ss_hot improves to
+-14.8 dB. That leaves room for the Le cut of attempt 2, and 3b has 12.94 dB worst with a better S11
+than before. The kept design changes two resistors of lna_bias and two coils, and lna_core not at
+all.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Ic1, before | 5.47 mA | 4.70 mA | 4.63 mA | 6.37 mA | 6.43 mA |
+| Ic1, kept | 5.53 mA | 4.21 mA | 5.30 mA | 5.36 mA | 6.95 mA |
+| vref, kept | 1.256 V | 1.252 V | 1.121 V | 1.418 V | 1.277 V |
+| Vce of Q4, kept | 0.45 V | 0.59 V | 0.38 V | 0.57 V | 0.33 V |
+
+Note that vc3 follows vref down at hot, so Q4 has less headroom than before (0.44 V at ss_hot and
+0.37 V at ff_hot); Ic1/(15 Ic3) is still within 1.3% of 1 at every corner. vref and Vce of Q4 were
+read from the power bench's decks of the same runs with two more prints.
+
+The kept design on the schematic, from `signoff sim signoff/onelna.toml sp noise stab coil large power
+loop startup` (each row's own corners, 20 mismatch samples at tt):
+
+| row | worst | at |
+|---|---|---|
+| s21 | 12.94 dB | ss_hot |
+| nf | 2.48 dB | ss_hot |
+| s11 | -13.4 dB | ss_hot |
+| s22 | -16.9 dB | ss_hot |
+| gain_m19 | 0.16 dB | ss_hot |
+| power | 11.46 mW | tt |
+| vce_hot | 1.23 V | ff_hot |
+| vce_cold | 0.62 V | ss_cold |
+| stab_k | 13.2 | ss_hot |
+| stab_b1 | 3.0e-7 | ff_cold |
+| loop_pm | 66.0 deg | ff_cold |
+| startup | 0.35 us | ss_hot |
+| pd_off | 0.0034 uA | ff_hot |
+| power_mismatch | 12.48 mW | tt sample 16 |
+| s21_mismatch | 13.98 dB | tt sample 8 |
+
+The worst mismatch sample of power was 12.22 mW before, in a run of the same command.
+
+## Layout
+
+Both blocks are drawn by short KLayout scripts from the kit's PCells (layout/lna_core.py and
+layout/lna_bias.py, on the helpers in layout/kit.py), and `make layout` writes their GDS into
+build/layout. Every bench of signoff/onelna.toml then simulates the netlists that signoff extracts
+from those files (capacitance only), with the coils and the vb1 line of spice/onelna.spice around them.
+
+### lna_core
+
+The ten Q1 instances sit in one row with the replica at its centre (Q3a, Q4, Q3b between the fifth and
+sixth Q1), all in the same orientation. Each Q3 has its own half of Re3 under it. The three Q2
+instances form a second row above, each with its own Rb2 and Cb2 beside it, and e2 is a Metal3 plate
+between the rows. Rfeed and the 15 Rrep units are one array of 18 rsil bars (dummy, Rrep1 to Rrep8,
+Rfeed, Rrep9 to Rrep15, dummy), with both dummies tied to vss. Cex sits just below the b1 bus. The e1
+plate is a TopMetal2 fan that widens at 45 degrees from a 24 um pin, so every Q1 has a straight path
+to it, and it is slotted to stay under the 30 um width that needs a slit (Slt.c). c2 runs up a 24 um
+trunk to its pin, where Rdamp and Cout sit. Ports in, e1, c2, out and vdd are on TopMetal2 at the
+block's edges. The cell is 28,471 um2.
+
+![lna_core](lna_core_layout.png)
+
+The picture comes from `make layout-png`.
+
+The extraction gives no inductance, so the script prints each RF lead with Grover's straight-wire
+estimate, and writes the same table to build/layout/lna_core.leads:
+
+| lead | length | width | L | R |
+|---|---|---|---|---|
+| e1 to xq1a (longest) | 82.7 um | 24 um | 38 pH | 0.038 ohm |
+| e1 to xq1e (shortest) | 51.8 um | 24 um | 19 pH | 0.024 ohm |
+| e1, mean of ten paths | 66.0 um | 24 um | 28 pH | 0.030 ohm |
+| c2 to xq2a | 144.8 um | 8.5 um | 68 pH | 0.120 ohm |
+| in to Cin | 7.0 um | 28 um | 0 pH | 0.003 ohm |
+| out to Cout | 10.5 um | 4 um | 3 pH | 0.029 ohm |
+| each Q2 base to its Rb2 and Cb2 | 9.1 um | 0.58 um | 2.2 pH | 0.38 ohm |
+
+The script fails when a Q2 base lead is longer than 20 um. The e1 and c2 figures are folded into Le
+and Lc in spice/onelna.spice, and the 3 pH at out is left out. The e1 plate's 0.03 ohm is not in
+the extraction either. It would lower Ic1 by about 0.6% against the replica in silicon.
+
+### Extraction and the coil retune
+
+With the schematic's coils and the wire estimates of the schematic, the extracted core gave 12.13 dB
+at ss_hot (`signoff run signoff/onelna_core.toml`, extracted). The extraction adds 34 fF from b1 to e1,
+across Cex, 74 fF on c2 and 91 fF on e1. We cut Cex from 16 to 15.3 um so that b1 to e1 is back at its
+schematic value, removed the estimates of wiring that is now drawn (in and c2), and swept the coils
+on the extracted view with `signoff sim signoff/onelna.toml sp --corner CORNER --samples 0 --at
+le_l=... --at lb_l=... --at lc_l=...`:
+
+| Le | Lb | Lc | S21 ss_hot | S11 ss_hot | S21 ff_cold | S11 ff_cold | S21 tt |
+|---|---|---|---|---|---|---|---|
+| 0.16 nH | 1.04 nH | 1.65 nH | 13.01 | -10.45 | 15.60 | -13.95 | 14.49 |
+| 0.17 nH | 1.10 nH | 1.65 nH | 12.83 | -11.17 | 15.37 | -15.23 | 14.29 |
+| 0.18 nH | 1.10 nH | 1.65 nH | 12.68 | -11.87 | 15.13 | -15.16 | 14.09 |
+
+S21 and S11 are in dB. We kept the middle line. It gives 12.8 dB at ss_hot with S11 still 3 dB
+inside its limit, and Lc of 1.65 nH brings S22 at ss_hot from -11.8 to -14.0 dB. The values
+include the leads, so the coils themselves are 1.10, 0.142 and 1.58 nH. Re3 follows the new Le:
+15 Rdc(Le) = 3.53 ohm, two rsil halves of 2 x 0.74 um (7.06 ohm each).
+
+The drawn core's Q1 and Q3 instances come out of the extraction with numbered names, because they
+are alike on their nets. The power and startup benches therefore read Q1's current as the DC
+current of Le and Q3's as the emitter current of Q4, which keeps its name. ratio_err_pct then holds
+Q1's base current too, about 0.4% at tt.
+
+### Q2 base leads in the stab bench
+
+`make lead-stab` runs the stab bench at ss_hot and ff_cold on the extracted view, then runs the same
+decks twice more by hand: once as they are, which reproduces signoff's figures, and once with the
+printed base lead (2.17 pH) as an inductor between each Q2 base and its Rb2 and Cb2.
+
+| corner | K, as extracted | K, with the leads | K, with 50 pH leads |
+|---|---|---|---|
+| ss_hot | 4.718 | 4.701 | 2.199 |
+| ff_cold | 7.620 | 7.718 | 5.345 |
+
+The last column is the same run with the table's base leads set to 50 pH by hand. The minimum
+of K sits at 40 GHz in every line, and B1 does not move. With one Rb2 and Cb2 at each base, even
+50 pH leaves K above 2, where the first cut's single Cb2 gave 0.77.
+
+### lna_bias
+
+The NMOS devices stand in one row on a vss rail, with a ptap column between neighbours, and the PMOS
+devices in a row below the vdd rail, on one NWell tied by a 1 um ntap. The OTA pair xm1 and xm2 is
+mirrored about one axis, with the mirror xm3 and xm4 mirrored about the same axis above it, and each
+side has its own source stub to the tail. Signals run on Metal3 tracks between the rows. The
+resistors stand in a bank below the vss rail, and the eight Cc units share a 3 x 3 grid with Cb2,
+top plates joined on TopMetal1 and bottom plates in one Metal5 plane at vss. The rsil top resistor of
+the vref divider (364 um) is drawn as two 182 um bars in series. The cell is 72,196 um2.
+
+![lna_bias](lna_bias_layout.png)
+
+### Extracted results
+
+From `signoff run signoff/onelna.toml` with both cells extracted (20 mismatch samples at tt):
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| s21 (dB) | 14.27 | 13.82 | 12.81 | 15.35 | 14.65 |
+| nf (dB) | 1.84 | 1.79 | 2.64 | 1.23 | 1.82 |
+| s11 (dB) | -14.35 | -13.07 | -11.14 | -15.23 | -14.71 |
+| s22 (dB) | -18.27 | -14.45 | -14.02 | -18.23 | -18.35 |
+| stab_k | 5.82 | 5.10 | 4.72 | 7.62 | 6.90 |
+| loop_pm (deg) | 75.9 | 76.2 | 86.2 | 66.2 | 74.5 |
+
+The substrate-tie distance (`make latchup`) is 9.0 um in lna_core and 7.3 um in lna_bias.

@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix. Figures are from schematic runs.
+Each entry gives what failed, its cause and its fix. Figures are from schematic runs unless the entry
+says extracted.
 
 ## Core and coils
 
@@ -24,6 +25,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 | Ic1/(N Ic3) was 1.042. | Re3 came out at 9.0 ohm, not 4.66 ohm, because the rsil contact resistance dominates a short resistor. | Re3 and Rrep are sized with the contact resistance counted. The ratio is within 0 to 1.4% over corners. |
 | Phase margin fell as the OTA pair grew. | A 400 x 1 um pair put about 1 pF of gate capacitance on vc3. | A 200 x 0.5 um pair, Cc of 60 pF, and Crep kept (without it the margin at ff_cold is 28 deg). |
 | power_mismatch missed, 13.92 mW and then 13.19 mW in the worst of 20 samples at tt. | The kit draws HBT mismatch as a 10% area factor per instance whatever Nx is, so a replica of one instance against a Q1 of three gave a ratio spread of 8%. | Q3 as two Nx=1 instances, Q1 as ten Nx=3 instances, and Icq cut from 5.83 to 5.47 mA. The worst sample is now 12.36 mW, with S21 at ss_hot still 12.0 dB. |
+| S21 was 11.98 dB at ss_hot, and Rc as rhigh raised it only to 12.26 dB while Ic1 at ff_hot reached 9.09 mA (19.2 mW). | Icq did not follow temperature, so gm fell 16% from 27 to 85 C. rhigh's corner spread (about 24% either way at 85 C) cancels its temperature slope at wcs and adds to it at bcs. | The vref divider became rsil over rppd, so vdd - vref rises with temperature while the corner spread cancels in the ratio, and Le was cut to 0.18 nH. S21 is now 12.94 dB at ss_hot. |
 
 ## Benches and measurements
 
@@ -34,3 +36,14 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 | The -19 dBm gain moved by 0.01 dB when the step was halved. | The default reltol of 1e-3 is too loose for a 0.1 dB figure. | The large bench sets reltol=1e-4. |
 | K was 6% off at full precision where S12 S21 is tiny. | The textbook formula cancels when abs(S11), abs(S22) and abs(det S) are all near 1. | K and B1 come from an expanded form that keeps the small terms. |
 | A symmetric near-lossless tee never pushed K below 1 when S was rounded to 6 digits. | Rounding errors cancel to first order in a symmetric network. | The precision test uses an asymmetric reflective tee, where 6-digit S gives K - 1 = -0.026. |
+
+## Layout and extraction
+
+| what failed | cause | fix |
+|---|---|---|
+| A first lna_core with one straight e1 trunk gave S21 of 11.24 dB at ss_hot, extracted. | The trunk put every Q1 emitter far from the e1 pin, and its plate coupled to b1. | A TopMetal2 fan widening at 45 degrees from the pin, so every Q1 has a straight path (19 to 38 pH). |
+| The drawn core gave S21 of 12.13 dB at ss_hot with the schematic's coils (extracted). | The extraction adds 34 fF from b1 to e1 across Cex, 74 fF on c2 and 91 fF on e1, which the estimated wire loads had not held. | Cex cut from 16 to 15.3 um so that b1 to e1 is back at its schematic value, the drawn wire estimates removed, and the coils retuned against the extracted core (Lb 1.10, Le 0.17, Lc 1.65 nH, leads included). |
+| The power and startup benches found no Q1 or Q3 current on the extracted core. | The ten Q1 instances and the two Q3 instances are alike on their nets, so the extraction gives them numbered names. | Q1's current is read as the DC current of Le, and Q3's as the emitter current of Q4, which keeps its name. |
+| The two Q3 instances came out of the extraction as one npn13G2 of nx=2, with one mismatch draw. | Both sat on the same three nets, and LVS merges parallel devices. | Re3 is split into two halves, one in each Q3 emitter, so the two stay apart. |
+| DRC found TM1.b (TopMetal1 space 1.49 um against 1.64 um) after Cex shrank. | The via stack that takes Cex's bottom plate to e1 kept its place while the plate's edge moved. | The stack moved 0.4 um away from the plate. |
+| A layout script that should have failed exited with 0. | KLayout's batch mode exits 0 on SystemExit with a message. | The scripts raise RuntimeError, or call sys.exit(1), and make layout then stops. |
