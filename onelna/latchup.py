@@ -80,11 +80,12 @@ def worst_distance(nplus, ties, dbu):
     if ties.is_empty():
         return math.inf, nplus.bbox().center().to_dtype(dbu)
 
-    low = 0
-    high = int(max(nplus.bbox().width(), nplus.bbox().height())
-               + (nplus.bbox() + ties.bbox()).width() + (nplus.bbox() + ties.bbox()).height())
     if (nplus - ties).is_empty():
         return 0.0, None
+
+    # no point of nplus lies farther from a tie than the half-perimeter of both boxes
+    both = nplus.bbox() + ties.bbox()
+    low, high = 0, both.width() + both.height()
     step = max(1, round(RESOLUTION_UM / dbu))
     while high - low > step:
         middle = (low + high) // 2

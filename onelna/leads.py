@@ -90,7 +90,7 @@ def main(argv=None):
         inductances = base_inductances(args.leads)
         worst = max(inductances.values())
         corners = sorted(path for path in Path(args.runs, "spec", "stab").iterdir()
-                         if path.is_dir() and "_" + path.name.rsplit("_", 1)[-1] not in SUFFIXES)
+                         if path.is_dir() and not path.name.endswith(SUFFIXES))
         if not corners:
             raise LeadError(f"{args.runs}: no stab run")
         print(f"base_lead_ph = {worst:g}")

@@ -6,7 +6,7 @@ xrc vdd vc3 vss rppd w=2u l=11.2u
 
 * vref = 0.7 vdd at 27 C, about 100 uA
 * xrrt is rsil (4.9 kohm) over an rppd xrrb (12.4 kohm), so vdd - vref and with
-* it Icq rise with temperature (+14% at ss_hot, -11% at ss_cold) and hold gm at
+* it Icq rise with temperature (+14% at ss_hot, -10% at ss_cold) and hold gm at
 * hot. xrrt is shortened by the on resistance of xmpref (about 0.45 kohm at tt).
 xmpref vref_top pd vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xrrt vref_top vref vss rsil w=0.5u l=364u

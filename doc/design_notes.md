@@ -390,6 +390,8 @@ the vref divider (364 um) is drawn as two 182 um bars in series. The cell is 72,
 
 ![lna_bias](lna_bias_layout.png)
 
+This picture comes from `make layout-png` as well.
+
 ### Extracted results
 
 From `signoff run signoff/onelna.toml` with both cells extracted (20 mismatch samples at tt):

@@ -36,6 +36,9 @@ says extracted.
 | The -19 dBm gain moved by 0.01 dB when the step was halved. | The default reltol of 1e-3 is too loose for a 0.1 dB figure. | The large bench sets reltol=1e-4. |
 | K was 6% off at full precision where S12 S21 is tiny. | The textbook formula cancels when abs(S11), abs(S22) and abs(det S) are all near 1. | K and B1 come from an expanded form that keeps the small terms. |
 | A symmetric near-lossless tee never pushed K below 1 when S was rounded to 6 digits. | Rounding errors cancel to first order in a symmetric network. | The precision test uses an asymmetric reflective tee, where 6-digit S gives K - 1 = -0.026. |
+| The loop bench's copy of the top cell still held the in and c2 wire estimates after they left spice/onelna.spice (tests/test_loop_bench.py failed). | The bench repeats the top cell line for line, and the copy was not edited with it. | The estimates came out of benches/loop.sp too. |
+| The startup post found no icore vector in its raw file. | icore, taken straight from a resistor current, was written as i(icore). | The bench sets icore to a plain vector before it writes the file. |
+| The lead stability reruns stopped with 'incomplete or empty netlist'. | A deck run by hand outside signoff did not load the kit's OSDI MOS models. | The rerun copies the kit's .spiceinit beside each deck and sets PDK. |
 
 ## Layout and extraction
 
