@@ -65,3 +65,40 @@ lead-stab: build
 
 clean:
 	rm -rf build
+
+# Touchstone files of the extracted LNA and the datasheet's tables and curves, outside CI
+.PHONY: s2p datasheet
+
+# stab and sp at the five corners, then build/s2p/onelna_CORNER.s2p checked against sp's S21
+s2p: build
+	$(PYTHON) -m onelna.touchstone --output build/s2p
+
+# signoff run on the extracted view and signoff sim on the schematic, into doc/datasheet_tables.md
+datasheet: build
+	$(PYTHON) -m onelna.datasheet --work build/datasheet --output doc/datasheet_tables.md
+
+# The resistor-fed bias against the replica loop, and the transistors' linearity
+# against the model, outside CI
+.PHONY: plain-feed linearity
+
+RF_CORNERS := tt,ss_hot,ff_cold
+
+# both feeds at RF_CORNERS, into build/plain/summary.md
+plain-feed: build
+	$(PYTHON) -m onelna.plainfeed generate
+	klayout -zz -r benches/plain/area.py -rd gds=build/layout/lna_bias.gds -rd output=build/plain/area.json
+	signoff sim benches/linearity/onelna_linearity.toml sp noise large compression blocker modelfit \
+	    --corner $(RF_CORNERS) --samples 0 -j 2 --out build/plain/replica
+	@# The resistor feed misses rows of the specification at the slow corner, which signoff sim
+	@# reports with status 1. The report below still fails on any run that gave no figure.
+	-signoff sim benches/plain/onelna_plain.toml sp noise large compression blocker modelfit \
+	    --corner $(RF_CORNERS) --samples 0 -j 2 --out build/plain/resistor
+	$(PYTHON) -m onelna.plainfeed report --replica build/plain/replica --resistor build/plain/resistor \
+	    --corners $(RF_CORNERS) --area build/plain/area.json --output build/plain/summary.md
+
+# compression and two tones at RF_CORNERS, into build/linearity/ and doc/linearity_compression.png
+linearity: build
+	signoff sim benches/linearity/onelna_linearity.toml compression twotone modelfit \
+	    --corner $(RF_CORNERS) --samples 0 -j 2 --out build/linearity/run
+	$(PYTHON) -m onelna.linearity report --run build/linearity/run --corners $(RF_CORNERS) \
+	    --csv-dir build/linearity --plot doc/linearity_compression.png --output build/linearity/summary.md

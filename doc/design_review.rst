@@ -102,7 +102,9 @@ Second review
      - A configuration of kind analog for lna_core and lna_bias runs every top-level bench on the
        extracted cells with the coils attached, against the same limits at all five corners, and a
        release waits for it.
-     - not built yet: listed in signoff/pending until the layouts exist
+     - signoff/onelna.toml judges every locked row on the extracted lna_core and lna_bias with the
+       coils attached; signoff/onelna_core.toml and signoff/onelna_bias.toml add DRC, LVS and one
+       row each on the drawn block
    * - R3
      - A resistor across L sets Q at 6.985 GHz only, so Q falls as 1/f above the band. At 20 GHz
        the collector coil's loss conductance was twice that of a coil holding its Q, and K could
@@ -182,8 +184,10 @@ design and covered by the run or test named beside it.
      - Faults are planted where the simulation sees them: in a layout script with build = "make
        layout", in the top netlist, or in lna_bias where signoff/onelna_core.toml simulates its
        schematic.
-     - the faults check of signoff/onelna_bias.toml, whose layout fault leaves out the vias under the
-       capacitor islands; the two circuit faults are listed in signoff/pending
+     - the faults checks: tests/faults/bias_island_via.patch (layout script, lvs of
+       signoff/onelna_bias.toml), tests/faults/rfeed_ten_units.patch (layout script and schematic of
+       lna_core, model row iip3 of signoff/onelna.toml) and tests/faults/ota_inputs_swapped.patch
+       (lna_bias as simulated by signoff/onelna_core.toml, row s21)
    * - R11
      - On a fresh machine make stopped at the stab bench with no scikit-rf, because only .ci/run
        installed the Python packages.

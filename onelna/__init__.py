@@ -24,6 +24,17 @@ def figure(name, value):
     return f"{name} = {value:.10g}"
 
 
+def bounds_text(minimum, maximum, unit=""):
+    """'>= 11 dB', '<= 4 dB' or both joined by 'and', as the limits tables print them."""
+    unit = f" {unit}" if unit else ""
+    parts = []
+    if minimum is not None:
+        parts.append(f">= {minimum:g}{unit}")
+    if maximum is not None:
+        parts.append(f"<= {maximum:g}{unit}")
+    return " and ".join(parts)
+
+
 def run_cli(main, argv=None):
     """Run a CLI body, turning every measurement or file problem into exit status 1."""
     from onelna.rawfile import RawFileError

@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from onelna import bounds_text
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/onelna.toml"
 WORK = "build/crossings"
@@ -66,13 +68,7 @@ class Row:
         return self.figure.split(".", 1)[0]
 
     def limit_text(self):
-        unit = f" {self.unit}" if self.unit else ""
-        parts = []
-        if self.minimum is not None:
-            parts.append(f">= {self.minimum:g}{unit}")
-        if self.maximum is not None:
-            parts.append(f"<= {self.maximum:g}{unit}")
-        text = " and ".join(parts)
+        text = bounds_text(self.minimum, self.maximum, self.unit)
         if self.corners:
             text += f" at {', '.join(self.corners)} only"
         return text

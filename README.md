@@ -41,8 +41,8 @@ channel barely moves its operating point.
 Every row of the specification's limits, from `signoff run signoff/onelna.toml` (run A below) with
 lna_core and lna_bias drawn and extracted and the coils attached, at the five corners tt, ss_cold,
 ss_hot, ff_cold and ff_hot, with 20 fixed-seed mismatch samples at tt where a row asks for them. The
-worst value, its corner and its margin to the limit are given. The model rows wait for the Python
-model.
+worst value, its corner and its margin to the limit are given. The model rows come from the `model`
+bench, whose parameters are measured on the same extracted cells at each corner (doc/model.md).
 
 | row | figure | limit | worst | at | margin | view | run |
 |---|---|---|---|---|---|---|---|
@@ -50,8 +50,8 @@ model.
 | nf | NF over the band, from .noise | <= 4.0 dB | 2.64 dB | ss_hot | 1.36 dB | extracted | A |
 | s11 | S11 over the band | <= -8 dB | -11.14 dB | ss_hot | 3.14 dB | extracted | A |
 | gain_m19 | gain change from -40 to -19 dBm input | <= 1 dB | 0.17 dB | ss_hot | 0.83 dB | extracted | A |
-| ip1db | iP1dB, from the model | >= -19 dBm | not measured | | | model not built | |
-| iip3 | IIP3, from the model | >= -10 dBm | not measured | | | model not built | |
+| ip1db | iP1dB, from the model | >= -19 dBm | -5.37 dBm | ff_hot | 13.63 dB | model, extracted | A |
+| iip3 | IIP3, from the model | >= -10 dBm | -5.69 dBm | ss_cold | 4.31 dB | model, extracted | A |
 | power | supply power at idle | <= 13 mW | 11.45 mW | tt | 1.55 mW | extracted | A |
 | main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.27 dB | tt | 3.27 dB | extracted | A |
 | main | transient gain, -40 dBm tone, loop live | >= 11 dB | 12.81 dB | ss_hot | 1.81 dB | extracted | A |
@@ -62,10 +62,10 @@ model.
 | loop_pm | phase margin of the bias loop | >= 45 deg | 66.2 deg | ff_cold | 21.2 deg | extracted | A |
 | startup | settling after supply ramp and pd falling | <= 10 us | 0.35 us | ss_hot | 9.65 us | extracted | A |
 | pd_off | supply current with pd high | <= 10 uA | 0.0034 uA | ff_hot | 10.0 uA | extracted | A |
-| model_agree | model against transistors at -19 dBm | <= 0.5 dB | not measured | | | model not built | |
+| model_agree | model against transistors at -19 dBm | <= 0.5 dB | 0.17 dB | ss_cold | 0.33 dB | model and extracted | A |
 | power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.24 mW | tt sample 11 | 0.76 mW | extracted | A |
 | s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 13.81 dB | tt sample 18 | 2.81 dB | extracted | A |
-| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | not measured | | | model not built | |
+| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -5.69 dBm | ss_cold | 1.31 dB | model, extracted | A |
 | nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.84 dB | tt | 1.16 dB | extracted | A |
 | vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.36 V | ff_cold | 0.24 V | extracted | A |
 
@@ -83,9 +83,13 @@ signoff/onelna.toml`, B is `signoff run signoff/onelna_core.toml` and C is `sign
 signoff/onelna_bias.toml`, each on the GDS that `make layout` writes. B and C also pass DRC and
 LVS. The B1 minimum lies at 10 MHz, where both ports look into their DC blocks and B1 is a difference
 of numbers near 1. It is computed from complex S at full precision. doc/crossings.md holds the short
-benches at the corner crossings, on the schematic and on the extracted view. What is not built yet is
-listed in signoff/pending, which CI prints: the Python model and its rows, the plain-feed
-comparison, the two circuit faults and the datasheet.
+benches at the corner crossings, on the schematic and on the extracted view. signoff/pending, which CI
+prints, lists what is still open.
+
+Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, are
+caught by `signoff run`: a layout slip in lna_bias (lvs of C), Rfeed drawn with ten units (the model row
+iip3 of A) and the OTA's inputs swapped in lna_bias (row s21 of B). doc/design_notes.md, section Planted
+faults, gives each with its figures.
 
 ## Layout rules
 
@@ -110,8 +114,14 @@ off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `make crossings` | the short benches at the corner crossings, into doc/crossings.md (outside CI) |
 | `make lead-stab` | the stab bench at ss_hot and ff_cold with the drawn Q2 base leads put back (outside CI) |
 | `make layout-png` | the layout pictures in doc/ |
+| `make s2p` | Touchstone files of the extracted LNA at the five corners, in build/s2p/ (outside CI) |
+| `make datasheet` | the runs behind doc/datasheet_tables.md and its curves (outside CI) |
+| `make linearity` | compression sweep and two-tone test on transistors beside the model, into doc/linearity.md (outside CI) |
+| `make plain-feed` | the benches again with a plain resistor feed, into doc/plain_feed.md (outside CI) |
 
 The measurements that the benches call (tone amplitude, K and B1, NF, phase margin, settling) live in
-the Python package onelna/ and are tested under tests/. doc/design_notes.md records how the core and
-bias were sized and drawn, doc/design_review.rst the faults found in the plan and what covers each, and
-doc/failures.md the design failures met so far.
+the Python package onelna/ and are tested under tests/, as is the model (onelna/model.py). doc/datasheet.md
+is the datasheet. doc/design_notes.md records how the core and bias were sized and drawn, doc/model.md
+the model, doc/linearity.md and doc/plain_feed.md the linearity record and the comparison with a plain
+feed, doc/design_review.rst the faults found in the plan and what covers each, and doc/failures.md the
+design failures met so far.

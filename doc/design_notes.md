@@ -3,22 +3,13 @@
 ## Feasibility
 
 Before sizing anything else we checked the operating window of the architecture (How it works, and
-finding F1 of the design review) on the core and its three coils with an ideal bias block. The decks
-live in benches/feasibility/ and run with plain ngspice and explicit corner libraries. The stand-in
-bias in ideal_bias.cir keeps the real Rc and the replica, so Icq follows supply and resistor corners
-as it does in the product, but vb1 and vb2 are stiff and make no noise.
-
-The commands, from any scratch folder (ROOT is the project root):
-
-```
-cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-export PDK=ihp-sg13g2
-ngspice -b $ROOT/benches/feasibility/noise_ss_hot.sp
-ngspice -b $ROOT/benches/feasibility/tran_ff_cold.sp
-ngspice -b $ROOT/benches/feasibility/twotone_tt.sp
-python3 $ROOT/benches/feasibility/sweep_cex.py 10 13 16 19 22 26
-python3 $ROOT/benches/feasibility/stab_wiring.py 1p:1p 0.3n:20p 1n:20p 0.3n:40p 1n:40p 1n:20p:0.001 1p:50p
-```
+finding F1 of the design review) on the core and its three coils with an ideal bias block. The stand-in
+bias kept the real Rc and the replica, so Icq followed supply and resistor corners as it does in the
+product, but vb1 and vb2 were stiff and made no noise. The decks (.noise at ss_hot, a -19 dBm
+transient at ff_cold, and a Cex sweep that retuned Lb and Le) ran with plain ngspice on the netlists
+of commit e21f722, where they are kept. They were removed from the tree later, because they read the
+current netlists and stopped fitting the core once Q1 became ten instances and Rrep fifteen units.
+The figures in this section come from those runs and describe that sizing, not today's core.
 
 The first cut (24 emitters as 3 x Nx=8, Cex of 26 um, Lb 1.2 nH, Le 0.28 nH, Lc 2.9 nH, Rc 8.6 um
 long) was run through the same two decks with its own netlists and Rc, and then the chosen design.
@@ -74,7 +65,8 @@ that is intrinsic Cpi grows.
 Linearity at -19 dBm does not bind the way the architecture expected. Because vb1 is a stiff source,
 the exponential of Q1 raises its mean current under drive (6.76 to 7.43 mA at ff_cold) instead of
 clipping it, so the gain drops by only 0.04 dB even with a fundamental of 0.77 Icq. Two tones of
--30 dBm at 6.945 and 7.025 GHz give an IIP3 of +1.6 dBm at tt on transistors (twotone_tt.sp). What
+-30 dBm at 6.945 and 7.025 GHz gave an IIP3 of +1.6 dBm at tt on transistors in a two-tone deck of that sizing (commit
+e21f722), since replaced by `make linearity` (doc/linearity.md). What
 limits the drive is the collector swing against the Vce rows, and that is set by the output load.
 
 We therefore chose:
@@ -127,8 +119,8 @@ between 0.60 and 1.38 V at every corner.
 ### Stability
 
 The stab bench gives K of 17.7 or more from 10 MHz to 40 GHz, because the schematic has no wiring
-inductance at Q2's base. With the vb2 wiring added in copies of the netlists (stab_wiring.py, at tt),
-Rb2 is what holds K above 1:
+inductance at Q2's base. With the vb2 wiring added in scratch copies of the netlists of that time (a script kept in commit
+e21f722, one Rb2 and Cb2 for all of Q2, at tt), Rb2 is what holds K above 1:
 
 | vb2 feed | lead from Rb2 and Cb2 to Q2's bases | Rb2 | K min | at |
 |---|---|---|---|---|
@@ -406,3 +398,42 @@ From `signoff run signoff/onelna.toml` with both cells extracted (20 mismatch sa
 | loop_pm (deg) | 75.9 | 76.2 | 86.2 | 66.2 | 74.5 |
 
 The substrate-tie distance (`make latchup`) is 9.0 um in lna_core and 7.3 um in lna_bias.
+
+## Planted faults
+
+Three slips a designer could make are planted by patches in tests/faults/, each applied by signoff to
+a copy of the project, and each must turn a passing row or check into a failing one.
+
+| patch | slip | where CI sees it | caught by |
+|---|---|---|---|
+| bias_island_via.patch | Via4 left out under the vb1 and vb2 capacitor islands | layout/lna_bias.py, rebuilt by `make layout` | lvs of signoff/onelna_bias.toml |
+| rfeed_ten_units.patch | Rfeed drawn and netlisted as ten units, Rrep left at fifteen | layout/lna_core.py and spice/lna_core.spice, rebuilt by `make layout` | model row iip3 of signoff/onelna.toml |
+| ota_inputs_swapped.patch | the OTA's inputs swapped | spice/lna_bias.spice, simulated as a schematic by signoff/onelna_core.toml | row s21 of signoff/onelna_core.toml |
+
+The Rfeed slip was worked on paper before it was planted. The loop holds the replica, not Q1, so the
+extra nine units add Ib1 times 17.5 kohm to Q1's base drop with no twin at Q3. With Ic0 = 5.52 mA,
+beta = 791 and VT = 25.9 mV at tt, Ic1 = Ic0 exp(-Ic1 17.5 kohm / (beta VT)) gives Ic1 near 0.28 Ic0.
+The held IIP3 of a degenerated junction falls roughly with its current, because the cubic term of the
+exponential is fixed in VT while the degeneration's loop gain falls with gm. A quarter to a third of
+the current should take 5 to 10 dB off the model's worst IIP3 (-5.69 dBm at ss_cold), past the
+-10 dBm limit. The drawn fault then gave, in `signoff sim signoff/onelna.toml model --corner
+ss_cold,tt` on the extracted copy, Ic1 of 1.58 mA at ss_cold (1.90 mA at tt) and an IIP3 of
+-11.19 dBm at ss_cold (-9.85 dBm at tt). iP1dB stays at -9.5 dBm and above, so iip3 is the row that
+catches it. The OTA slip turns the loop's feedback positive and drives vb1 to a rail, and S21 at tt falls
+to -43 dB.
+
+## Measurement code
+
+The raw files are read by onelna/rawfile.py, our own reader of ngspice's ASCII and binary formats.
+We tried spicelib 1.6.4 (RawRead, ngspice dialect) on the raw files in tests/cases/ before keeping it.
+It read the ASCII files correctly (the 1 GHz sine of rc_tran_ascii.ngraw within 5e-15), and it refused
+a truncated binary file as it should. Two things stopped us from switching:
+
+- On ngspice 45 binary files (rc_tran_binary.ngraw, tee_sp_binary.ngraw) `get_axis()` raises "This RAW
+  file does not have an axis", although the traces themselves can be read by name.
+- A RawRead object holds one plot. Our reader returns every plot of a file and refuses to guess when two
+  plots hold a vector of the same name, which the test with a transient and an AC plot in one file
+  checks. The spicelib maintainers say the same of multi-section files in the project's issue tracker
+  (issue "RawFile does not read integral noise").
+
+So onelna/rawfile.py stays, with its known-answer tests in tests/test_rawfile.py.

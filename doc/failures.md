@@ -9,11 +9,11 @@ says extracted.
 |---|---|---|
 | NF of the first cut was 6.4 dB at ss_hot and 4.4 dB at tt (feasibility decks). | Cex sits outside the device's base and emitter resistances, so their noise is raised by about (C/Cpi)^2, and C was near 1.45 pF. | 30 emitters, Cex cut to 0.38 pF, Gm 58 mS at tt. NF is now 2.6 dB at ss_hot. |
 | S22 of the first cut was -1.3 dB at tt. | The collector saw only the loss of Lc (645 ohm) against an R'L of 100 ohm. | Rdamp (rppd, 230 ohm) across Lc, Cout 0.34 pF, Lc 1.75 nH. S22 is now -17 dB or better. |
-| K fell below 1 when inductance was added between Q2's bases and Rb2/Cb2 (scratch copies of the netlist, stab_wiring.py). | The lead inductance sits between the base and its damping. | Rb2 cut to 10 ohm, and a layout rule: Rb2 and Cb2 sit at Q2's bases. |
+| K fell below 1 when inductance was added between Q2's bases and Rb2/Cb2 (scratch copies of the netlist). | The lead inductance sits between the base and its damping. | Rb2 cut to 10 ohm, and a layout rule: Rb2 and Cb2 sit at Q2's bases. |
 | The coil bench read Q of 11.93, 11.40 and 9.49. | The turn capacitance at the driven end sits across the coil. | The ladder's own Q is raised so that the Q seen from one end is the specified one. |
 | The stab sweep ended at 39.8 GHz. | The points of a `dec` sweep fell short of 40 GHz. | The sweep stops at 40.2 GHz. |
 | The coil bench stopped with a sign-off error. | The deck never used {vdd}, and every deck must feed it. | A supply line was added. |
-| The ideal bias loop of the feasibility stand-in ran away (vb1 at 56 V). | The error fed to its ideal amplifier was unfiltered, so supply ripple on vref drove it. | The error is filtered before a unity buffer (feasibility deck only). |
+| The ideal bias loop of the feasibility stand-in ran away (vb1 at 56 V). | The error fed to its ideal amplifier was unfiltered, so supply ripple on vref drove it. | The error is filtered before a unity buffer (feasibility deck only, since removed from the tree). |
 
 ## Bias
 
@@ -50,3 +50,11 @@ says extracted.
 | The two Q3 instances came out of the extraction as one npn13G2 of nx=2, with one mismatch draw. | Both sat on the same three nets, and LVS merges parallel devices. | Re3 is split into two halves, one in each Q3 emitter, so the two stay apart. |
 | DRC found TM1.b (TopMetal1 space 1.49 um against 1.64 um) after Cex shrank. | The via stack that takes Cex's bottom plate to e1 kept its place while the plate's edge moved. | The stack moved 0.4 um away from the plate. |
 | A layout script that should have failed exited with 0. | KLayout's batch mode exits 0 on SystemExit with a message. | The scripts raise RuntimeError, or call sys.exit(1), and make layout then stops. |
+
+## Model
+
+| what failed | cause | fix |
+|---|---|---|
+| The model's gain at -19 dBm was 0.29 dB above the transistors at tt. | An exponential at Q1's terminals expands under drive, while the transistors compress: the emitter and base resistances carry the fundamental and take part of the drive off the junction. | A series resistance rs, measured in an `.ac` run of lna_core alone at 500 MHz (1.42 ohm at tt), and the describing function acts on the junction behind it. The error is now 0.09 to 0.17 dB. |
+| A knee taken across Q2 gave no output limit. | Q2 keeps its current down to about 30 mV of Vce, because its forward collector junction pulls e2 down with c2. | The knee is the c2 voltage at which the cascode current falls to 90% of idle. |
+| The first-sizing decks in benches/feasibility/ no longer ran on the current netlists (a Newton step of the Cex sweep divided by zero, which was not traced further, and the transient took Q1's current as three times that of one instance, which is now a tenth of Q1). | They read the live netlists, which had moved on to ten Q1 instances and fifteen Rrep units. | They were removed from the tree. The design notes cite the commit where they ran. |
