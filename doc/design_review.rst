@@ -185,8 +185,8 @@ design and covered by the run or test named beside it.
        layout", in the top netlist, or in lna_bias where signoff/onelna_core.toml simulates its
        schematic.
      - the faults checks: tests/faults/bias_island_via.patch (layout script, lvs of
-       signoff/onelna_bias.toml), tests/faults/rfeed_ten_units.patch (layout script and schematic of
-       lna_core, model row iip3 of signoff/onelna.toml) and tests/faults/ota_inputs_swapped.patch
+       signoff/onelna_bias.toml), tests/faults/rfeed_rppd.patch (layout script and schematic of lna_core,
+       model row iip3 of signoff/onelna.toml) and tests/faults/ota_inputs_swapped.patch
        (lna_bias as simulated by signoff/onelna_core.toml, row s21)
    * - R11
      - On a fresh machine make stopped at the stab bench with no scikit-rf, because only .ci/run

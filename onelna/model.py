@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 import skrf
-from scipy.optimize import brentq
-from scipy.special import i0e, i1e, lambertw
+from scipy.optimize import brentq, root
+from scipy.special import i0e, i1e, ive, lambertw
 
 from onelna import MeasurementError
 from onelna.noisefig import band_figures
@@ -23,6 +23,11 @@ SWEEP_STEP_DB = 0.1
 SWEEP_STOP_DBM = 10.0
 CUBIC_LEVELS_DBM = (-60.0, -50.0)
 X_LARGEST = 80.0
+# I_n(x) / I_0(x) falls as exp(-n^2 / 2x), so orders up to 12 + 8 sqrt(x) are kept.
+BESSEL_MARGIN = 12
+BESSEL_SPREAD = 8.0
+BALANCE_TOLERANCE = 1e-11
+COMPLEX_LISTS = {"s": 3, "harmonic_vbe_collector": 1}
 
 
 class ModelError(MeasurementError):
@@ -56,12 +61,14 @@ class Parameters:
     vbe_collector: complex
     out_collector: complex
     c2_collector: complex
+    harmonic_vbe_collector: list
 
     def __post_init__(self):
-        try:
-            self.s = np.asarray(self.s, dtype=complex).tolist()
-        except (TypeError, ValueError):
-            raise ModelError(f"parameter s is garbled ({self.s!r})")
+        for name in COMPLEX_LISTS:
+            try:
+                setattr(self, name, np.asarray(getattr(self, name), dtype=complex).tolist())
+            except (TypeError, ValueError):
+                raise ModelError(f"parameter {name} is garbled ({getattr(self, name)!r})")
         self.check()
 
     @property
@@ -130,6 +137,8 @@ class Parameters:
         noise = np.asarray(self.noise_hz, dtype=float)
         if noise.ndim != 1 or np.asarray(self.inoise_v).shape != noise.shape:
             raise ModelError("noise frequencies and densities differ in shape")
+        if np.asarray(self.harmonic_vbe_collector).ndim != 1:
+            raise ModelError("harmonic_vbe_collector must be a list of complex numbers")
 
     def to_json(self, path):
         record = {}
@@ -182,8 +191,8 @@ def _decode(name, value, kind):
                 raise TypeError
             return float(value)
         array = np.asarray(value, dtype=float)
-        if name == "s":
-            if array.ndim != 4 or array.shape[-1] != 2:
+        if name in COMPLEX_LISTS:
+            if array.ndim != COMPLEX_LISTS[name] + 1 or array.shape[-1] != 2:
                 raise TypeError
             return (array[..., 0] + 1j * array[..., 1]).tolist()
         if array.ndim != 1:
@@ -251,16 +260,22 @@ def _lambertw_of_exp(log_argument):
     return result
 
 
-def bias_shift(parameters, x):
-    """DC Vbe shift over VT, u, with -u VT = Ic1 (exp(u) I0(x) - 1) R.
+def shift_for_mean(parameters, log_mean):
+    """DC Vbe shift over VT, u, with -u VT = Ic1 (exp(u) M - 1) R, for ln M = LOG_MEAN.
 
-    R is the bias resistance, so u = c - W(c I0(x) exp(c)) with c = Ic1 R / VT.
+    M is the mean collector current over Ic1 at a fixed DC Vbe and R the bias
+    resistance, so u = c - W(c M exp(c)) with c = Ic1 R / VT.
     """
-    x = np.asarray(x, dtype=float)
+    log_mean = np.asarray(log_mean, dtype=float)
     c = parameters.ic1_a * parameters.bias_ohm / parameters.vt
     if c == 0:
-        return np.zeros_like(x)
-    return c - _lambertw_of_exp(math.log(c) + c + log_mean_ratio(x))
+        return np.zeros_like(log_mean)
+    return c - _lambertw_of_exp(math.log(c) + c + log_mean)
+
+
+def bias_shift(parameters, x):
+    """The shift for a junction driven by a cosine of x VT, where M = I0(x)."""
+    return shift_for_mean(parameters, log_mean_ratio(x))
 
 
 def junction_gm(parameters, x, settled=True):
@@ -299,6 +314,8 @@ class Drive:
     c2: complex
     clip: float
     out_linear: complex
+    junction: np.ndarray
+    mean_a: float
 
     @property
     def ratio(self):
@@ -306,8 +323,8 @@ class Drive:
         return self.out * self.clip / self.out_linear
 
 
-def solve(parameters, pin_dbm, settled=True):
-    """Fundamentals at one input level.
+def fundamental_solve(parameters, pin_dbm, settled=True):
+    """Fundamentals at one input level, with the junction's harmonics left out.
 
     With G(x) the terminal gm of Q1 and G0 its small-signal value, the extra collector
     current (G - G0) vbe drives the same network as the source: vbe = Hs Vs + Zc (G - G0) vbe.
@@ -340,7 +357,95 @@ def solve(parameters, pin_dbm, settled=True):
     out = parameters.out_source * vs + parameters.out_collector * current
     c2 = parameters.c2_source * vs + parameters.c2_collector * current
     clip = clip_ratio(abs(c2), parameters.headroom_v)
-    return Drive(x, u, vbe, out, c2, clip, parameters.out_source * vs)
+    mean = parameters.ic1_a * math.exp(u + float(log_mean_ratio(x)))
+    return Drive(x, u, vbe, out, c2, clip, parameters.out_source * vs, np.array([x], dtype=complex), mean)
+
+
+# Harmonic balance at Q1's junction
+
+def exponential_spectrum(junction, highest):
+    """Harmonics 0 to HIGHEST of exp(Re sum_k z_k e^(ikt)), z_k = JUNCTION[k - 1].
+
+    Each factor exp(|z| cos(k t + a)) is the Bessel series sum_n I_n(|z|) e^(in(kt + a)),
+    and the product of the factors is the convolution of their series. Returns the
+    coefficients c_h, with the mean c_0 and the harmonic amplitude 2 c_h, each scaled
+    by exp(-sum |z_k|), and the log of that scale.
+    """
+    series = np.array([1.0 + 0j])
+    log_scale = 0.0
+    for k, value in enumerate(np.atleast_1d(np.asarray(junction, dtype=complex)), start=1):
+        size = abs(value)
+        highest_order = int(BESSEL_MARGIN + BESSEL_SPREAD * math.sqrt(size))
+        orders = np.arange(-highest_order, highest_order + 1)
+        factor = np.zeros(2 * k * orders[-1] + 1, dtype=complex)
+        factor[::k] = ive(orders, size) * np.exp(1j * orders * np.angle(value))
+        series = np.convolve(series, factor)
+        log_scale += size
+    middle = series.size // 2
+    coefficients = np.zeros(highest + 1, dtype=complex)
+    available = series[middle:middle + highest + 1]
+    coefficients[:available.size] = available
+    return coefficients, log_scale
+
+
+def harmonic_impedance(parameters):
+    """Junction voltage per collector current at 2f, 3f and up: vbe per current less rs.
+
+    The measured responses hold Q1's small-signal gm, which the harmonic currents
+    replace, so the loop through G0 is taken back out of them.
+    """
+    network = np.asarray(parameters.harmonic_vbe_collector, dtype=complex)
+    return network / (1.0 + network * parameters.g0) - parameters.series_ohm
+
+
+def solve(parameters, pin_dbm, settled=True):
+    """Fundamentals at one input level, with Q1's junction in harmonic balance.
+
+    The junction voltage is x VT cos(wt) plus harmonics z_k VT, which the collector
+    current's own harmonics set across rs and the network: z_k VT = Zk I_k. The
+    fundamental obeys the loop of fundamental_solve, and the bias shift follows the
+    mean current of the whole waveform.
+    """
+    vs = source_amplitude(pin_dbm, parameters.z0_ohm)
+    vt = parameters.vt
+    g0 = parameters.g0
+    series = parameters.series_ohm
+    loop = parameters.vbe_collector
+    impedance = harmonic_impedance(parameters)
+    count = impedance.size + 1
+
+    def state(unknowns):
+        junction = np.concatenate(([unknowns[0]], unknowns[1::2] + 1j * unknowns[2::2]))
+        coefficients, log_scale = exponential_spectrum(junction, count)
+        log_mean = math.log(coefficients[0].real) + log_scale
+        u = float(shift_for_mean(parameters, log_mean)) if settled else 0.0
+        scale = parameters.ic1_a * math.exp(u + log_scale)
+        currents = 2.0 * scale * coefficients[1:]
+        vbe = junction[0] * vt + series * currents[0]
+        return junction, u, currents, vbe, parameters.ic1_a * math.exp(u + log_mean)
+
+    def residual(unknowns):
+        junction, _, currents, vbe, _ = state(unknowns)
+        drive = abs(vbe * (1.0 + loop * g0) - loop * currents[0]) - abs(parameters.vbe_source) * vs
+        balance = junction[1:] - impedance * currents[1:] / vt
+        return np.concatenate(([drive / vt], balance.real, balance.imag))
+
+    first = fundamental_solve(parameters, pin_dbm, settled)
+    start = np.zeros(2 * count - 1)
+    start[0] = first.x
+    result = root(residual, start, method="hybr", options={"xtol": 1e-12})
+    # hybr can stall at tiny drive with the residual already at rounding level
+    settled_enough = np.max(np.abs(residual(result.x))) <= BALANCE_TOLERANCE * start[0]
+    if not (result.success or settled_enough) or not np.all(np.isfinite(result.x)) or result.x[0] <= 0:
+        raise ModelError(f"no harmonic balance at {pin_dbm:g} dBm ({result.message})")
+
+    junction, u, currents, vbe, mean = state(result.x)
+    source = (vbe * (1.0 + loop * g0) - loop * currents[0]) / parameters.vbe_source
+    extra = currents[0] - g0 * vbe
+    out = parameters.out_source * source + parameters.out_collector * extra
+    c2 = parameters.c2_source * source + parameters.c2_collector * extra
+    clip = clip_ratio(abs(c2), parameters.headroom_v)
+    return Drive(float(result.x[0]), u, vbe, out, c2, clip, parameters.out_source * source, junction, mean)
 
 
 def gain_db(parameters, pin_dbm):

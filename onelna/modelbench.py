@@ -24,6 +24,10 @@ SP_POINTS = 161
 NOISE_POINTS = 33
 Z0 = 50.0
 FEED_FREQUENCY = 10.0
+# Up to 4f. At 5f the vbe response nearly cancels the loop through G0 (1 + Z5 G0 is
+# about 0.08 at tt), so the junction's impedance there would rest on the phase of
+# Q1's gm at 35 GHz, which the model does not hold.
+HARMONICS = 4
 SERIES_FREQUENCY = 500e6
 E1_STEP = 3e-3
 KNEE_SHARE = 0.9
@@ -242,17 +246,31 @@ def transfer(data, frequency=FREQUENCY):
     return b1 - e1, complex(single(data, "v(rfout)")), complex(single(data, "v(c2)"))
 
 
+def harmonic_transfer(data, frequency=FREQUENCY, count=HARMONICS):
+    """vbe per extra collector current at 2f up to COUNT f."""
+    hz = np.real(np.asarray(data["frequency"]))
+    wanted = frequency * np.arange(1, count + 1)
+    if hz.size != count or not np.allclose(hz, wanted, rtol=1e-9, atol=0):
+        raise BenchError(f"expected .ac points at 1 to {count} times {frequency:g} Hz, got {hz}")
+    vbe = np.asarray(data["v(xcore.b1)"], dtype=complex) - np.asarray(data["v(e1)"], dtype=complex)
+    return vbe[1:].tolist()
+
+
 def whole_lna(sim):
     """Operating point and responses of the whole LNA: source, extra collector current, feed."""
-    sim.run("full", {"FREQ": f"{FREQUENCY:.6g}", "FEED_FREQ": f"{FEED_FREQUENCY:g}"})
+    sim.run("full", {
+        "FREQ": f"{FREQUENCY:.6g}", "FEED_FREQ": f"{FEED_FREQUENCY:g}",
+        "HARMONICS": HARMONICS, "FREQ_LAST": f"{HARMONICS * FREQUENCY:.6g}",
+    })
     op = sim.raw("full_op.raw", ["v(vb1)", "v(vb2)", "v(vc3)", "v(xcore.b1)", "v(e1)", "v(c2)"],
                  "operating point")
     level = {name: float(single(op, name).real) for name in op}
     responses = ["frequency", "v(xcore.b1)", "v(e1)", "v(rfout)", "v(c2)"]
     source = transfer(sim.raw("full_source.raw", responses, "ac"))
     collector = transfer(sim.raw("full_collector.raw", responses, "ac"))
+    harmonics = harmonic_transfer(sim.raw("full_harmonics.raw", ["frequency", "v(xcore.b1)", "v(e1)"], "ac"))
     feed = sim.raw("full_feed.raw", ["frequency", "v(vb1)", "v(xcore.b1)"], "ac")
-    return level, source, collector, feed
+    return level, source, collector, harmonics, feed
 
 
 def core_alone(sim, level, temperature):
@@ -304,7 +322,7 @@ def input_noise(sim):
 
 
 def measure(sim, temperature):
-    level, source, collector, feed = whole_lna(sim)
+    level, source, collector, harmonics, feed = whole_lna(sim)
     core = core_alone(sim, level, temperature)
     band, s = two_port(sim)
     noise_hz, inoise = input_noise(sim)
@@ -331,6 +349,7 @@ def measure(sim, temperature):
         vbe_collector=collector[0],
         out_collector=collector[1],
         c2_collector=collector[2],
+        harmonic_vbe_collector=harmonics,
         **core,
     )
 

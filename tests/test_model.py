@@ -25,6 +25,7 @@ def parameters(**changes):
         c2_v=1.8, c2_knee_v=0.7,
         vbe_source=complex(-0.08, -0.34), out_source=complex(-1.0, 2.4), c2_source=complex(2.0, 4.0),
         vbe_collector=complex(-2.5, -0.4), out_collector=complex(-19.0, -18.0), c2_collector=complex(-45.0, 5.0),
+        harmonic_vbe_collector=[complex(-1.7, -0.6), complex(-2.4, -1.8), complex(-4.5, -1.8)],
     )
     values.update(changes)
     return Parameters(**values)
@@ -100,10 +101,28 @@ def test_bias_shift_beyond_the_range_of_exp():
     assert -u * vt == pytest.approx(lna.ic1_a * (mean - 1) * lna.bias_ohm, rel=1e-9)
 
 
+# Junction waveform with harmonics
+
+@pytest.mark.parametrize("x", [0.01, 0.7, 3.0, 25.0])
+def test_spectrum_of_one_cosine_is_the_bessel_series(x):
+    coefficients, log_scale = model.exponential_spectrum([x], 4)
+    assert np.real(coefficients) * math.exp(log_scale) == pytest.approx([iv(n, x) for n in range(5)], rel=1e-10)
+    assert np.imag(coefficients) == pytest.approx(np.zeros(5), abs=1e-15)
+
+
+def test_spectrum_of_several_harmonics_against_an_fft():
+    junction = np.array([1.3, 0.4 - 0.7j, 0.2 + 0.1j, -0.05j])
+    theta = np.arange(4096) * 2 * np.pi / 4096
+    wave = np.exp(np.real(junction @ np.exp(1j * np.outer(np.arange(1, 5), theta))))
+    wanted = [np.mean(wave * np.exp(-1j * h * theta)) for h in range(7)]
+    coefficients, log_scale = model.exponential_spectrum(junction, 6)
+    assert coefficients * math.exp(log_scale) == pytest.approx(wanted, rel=1e-9, abs=1e-13)
+
+
 # Drive solution
 
 def test_open_loop_drive_has_the_closed_form():
-    lna = parameters(vbe_collector=0j, series_ohm=0.0)
+    lna = parameters(vbe_collector=0j, series_ohm=0.0, harmonic_vbe_collector=[0j] * 3)
     pin = -25.0
     vs = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
     drive = model.solve(lna, pin, settled=False)
@@ -114,14 +133,71 @@ def test_open_loop_drive_has_the_closed_form():
     assert drive.ratio == pytest.approx(ratio, rel=1e-10)
 
 
-def test_drive_satisfies_the_loop_equation():
+def test_fundamental_drive_satisfies_the_loop_equation():
     lna = parameters()
-    drive = model.solve(lna, -19.0)
+    drive = model.fundamental_solve(lna, -19.0)
     vs = model.source_amplitude(-19.0, 50.0)
     junction = float(model.junction_gm(lna, drive.x))
     extra = junction / (1 + lna.series_ohm * junction) - lna.g0
     assert drive.vbe == pytest.approx(lna.vbe_source * vs + lna.vbe_collector * extra * drive.vbe, rel=1e-9)
     assert drive.x * lna.vt * (1 + lna.series_ohm * junction) == pytest.approx(abs(drive.vbe), rel=1e-9)
+
+
+def test_harmonic_drive_satisfies_the_balance():
+    """Junction harmonics z_k VT = (Zk / (1 + Zk G0) - rs) I_k, fundamental and bias as in the loop."""
+    lna = parameters()
+    drive = model.solve(lna, -12.0)
+    theta = np.arange(4096) * 2 * np.pi / 4096
+    phase = np.exp(1j * np.outer(np.arange(1, 5), theta))
+    wave = np.exp(np.real(drive.junction @ phase))
+    scale = lna.ic1_a * math.exp(drive.bias_shift)
+    currents = 2 * scale * np.array([np.mean(wave * np.exp(-1j * k * theta)) for k in range(1, 5)])
+    mean = scale * np.mean(wave)
+    assert abs(drive.junction[1]) > 0.02
+
+    network = np.array(lna.harmonic_vbe_collector)
+    wanted = (network / (1 + network * lna.g0) - lna.series_ohm) * currents[1:]
+    assert drive.junction[1:] * lna.vt == pytest.approx(wanted, rel=1e-8, abs=1e-12)
+    assert drive.vbe == pytest.approx(drive.junction[0] * lna.vt + lna.series_ohm * currents[0], rel=1e-9)
+    vs = model.source_amplitude(-12.0, 50.0)
+    source = (drive.vbe - lna.vbe_collector * (currents[0] - lna.g0 * drive.vbe)) / lna.vbe_source
+    assert abs(source) == pytest.approx(vs, rel=1e-9)
+    assert -drive.bias_shift * lna.vt == pytest.approx((mean - lna.ic1_a) * lna.bias_ohm, rel=1e-8)
+    assert drive.mean_a == pytest.approx(mean, rel=1e-9)
+
+
+def exact_series_fundamental(ic1, series, amplitude, vt):
+    """Memoryless exp behind rs, driven by a cosine, junction held at its idle DC voltage.
+
+    Ic = Ic1 exp(vj / VT) with vj + rs Ic = a cos(t) + C, and C such that vj has no mean.
+    """
+    theta = np.arange(2048) * 2 * np.pi / 2048
+
+    def current(offset):
+        wave = []
+        for value in amplitude * np.cos(theta) + offset:
+            wave.append(brentq(lambda i: vt * math.log(i / ic1) + series * i - value, 1e-12, 1.0, xtol=1e-16))
+        return np.array(wave)
+
+    offset = brentq(lambda c: np.mean(np.log(current(c) / ic1)), 0.0, series * ic1 * 20, xtol=1e-15)
+    wave = current(offset)
+    return 2 * np.mean(wave * np.cos(theta))
+
+
+def test_series_resistance_takes_the_harmonics_as_a_memoryless_junction():
+    """A stiff cosine across Q1 gives the fundamental of an exponential behind rs."""
+    vt = vt_at(27.0)
+    lna = parameters(vbe_collector=0j, vbe_source=1 + 0j, series_ohm=1.5, harmonic_vbe_collector=[0j] * 11)
+    pin = 10 * math.log10(0.06 ** 2 / (8 * 50 * 1e-3))
+    drive = model.solve(lna, pin, settled=False)
+    fundamental = (drive.vbe - drive.junction[0] * vt) / lna.series_ohm
+    exact = exact_series_fundamental(5e-3, 1.5, 0.06, vt)
+    assert abs(drive.vbe) == pytest.approx(0.06, rel=1e-9)
+    assert abs(fundamental) == pytest.approx(exact, rel=2e-3)
+
+    # the fundamental alone would put rs only in series with the fundamental current
+    first = model.fundamental_solve(lna, pin, settled=False)
+    assert (abs(first.vbe) - first.x * vt) / lna.series_ohm > 1.04 * exact
 
 
 def test_small_signal_gain_is_s21():
@@ -218,6 +294,8 @@ def test_bad_json(tmp_path):
     ("ic1_a", float("nan")), ("ic1_a", "5 mA"), ("ic1_a", None), ("rfeed_ohm", -1.0),
     ("vbe_source", [1.0]), ("vbe_source", [1.0, float("inf")]), ("s", [[1, 2], [3, 4]]), ("inoise_v", [1e-9]),
     ("temperature_c", -300.0), ("frequency_hz", 8e9),
+    ("harmonic_vbe_collector", [1.0, 2.0]), ("harmonic_vbe_collector", []),
+    ("harmonic_vbe_collector", [[1.0, "x"]]), ("harmonic_vbe_collector", [[[1.0, 2.0]]]),
 ])
 def test_garbled_parameter(tmp_path, name, value):
     path = tmp_path / "p.json"

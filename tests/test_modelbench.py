@@ -185,6 +185,30 @@ def test_transfer_at_the_wrong_frequency(tmp_path):
         modelbench.transfer(data)
 
 
+def harmonic_points(frequencies, vbe):
+    vectors = [("frequency", "frequency", np.asarray(frequencies, dtype=complex))]
+    vectors.append(("v(xcore.b1)", "voltage", np.asarray(vbe, dtype=complex) + 0.1j))
+    vectors.append(("v(e1)", "voltage", np.full(len(frequencies), 0.1j)))
+    return [("AC Analysis", vectors)]
+
+
+def test_harmonic_transfer_drops_the_fundamental(tmp_path):
+    vbe = [-2.5 - 0.4j, -1.7 - 0.6j, -2.4 - 1.8j, -4.5 - 1.8j]
+    write(tmp_path / "h.raw", harmonic_points(6.985e9 * np.arange(1, 5), vbe))
+    data = modelbench.Simulator(tmp_path, "", "").raw("h.raw", ["frequency", "v(xcore.b1)", "v(e1)"], "ac")
+    assert modelbench.harmonic_transfer(data) == pytest.approx(vbe[1:], rel=1e-12)
+
+
+@pytest.mark.parametrize("frequencies", [
+    6.985e9 * np.arange(1, 4), 6.985e9 * np.arange(1, 6), 6.985e9 * np.arange(2, 6), 7e9 * np.arange(1, 5),
+])
+def test_harmonic_transfer_at_the_wrong_frequencies(tmp_path, frequencies):
+    write(tmp_path / "h.raw", harmonic_points(frequencies, np.ones(len(frequencies))))
+    data = modelbench.Simulator(tmp_path, "", "").raw("h.raw", ["frequency", "v(xcore.b1)", "v(e1)"], "ac")
+    with pytest.raises(BenchError):
+        modelbench.harmonic_transfer(data)
+
+
 # Raw files that cannot be used
 
 def test_missing_raw_file(tmp_path):

@@ -45,6 +45,10 @@ alter itest acmag=1
 ac lin 1 @FREQ@ @FREQ@
 write full_collector.raw v(xcore.b1) v(e1) v(rfout) v(c2)
 
+* the same at the harmonics of the tone
+ac lin @HARMONICS@ @FREQ@ @FREQ_LAST@
+write full_harmonics.raw v(xcore.b1) v(e1)
+
 * current into vb1, low frequency
 alter itest acmag=0
 alter ifeed acmag=1

@@ -50,8 +50,8 @@ bench, whose parameters are measured on the same extracted cells at each corner 
 | nf | NF over the band, from .noise | <= 4.0 dB | 2.64 dB | ss_hot | 1.36 dB | extracted | A |
 | s11 | S11 over the band | <= -8 dB | -11.14 dB | ss_hot | 3.14 dB | extracted | A |
 | gain_m19 | gain change from -40 to -19 dBm input | <= 1 dB | 0.17 dB | ss_hot | 0.83 dB | extracted | A |
-| ip1db | iP1dB, from the model | >= -19 dBm | -5.37 dBm | ff_hot | 13.63 dB | model, extracted | A |
-| iip3 | IIP3, from the model | >= -10 dBm | -5.69 dBm | ss_cold | 4.31 dB | model, extracted | A |
+| ip1db | iP1dB, from the model | >= -19 dBm | -9.19 dBm | ss_hot | 9.81 dB | model, extracted | A |
+| iip3 | IIP3, from the model | >= -10 dBm | -3.15 dBm | ss_cold | 6.85 dB | model, extracted | A |
 | power | supply power at idle | <= 13 mW | 11.45 mW | tt | 1.55 mW | extracted | A |
 | main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.27 dB | tt | 3.27 dB | extracted | A |
 | main | transient gain, -40 dBm tone, loop live | >= 11 dB | 12.81 dB | ss_hot | 1.81 dB | extracted | A |
@@ -62,10 +62,10 @@ bench, whose parameters are measured on the same extracted cells at each corner 
 | loop_pm | phase margin of the bias loop | >= 45 deg | 66.2 deg | ff_cold | 21.2 deg | extracted | A |
 | startup | settling after supply ramp and pd falling | <= 10 us | 0.35 us | ss_hot | 9.65 us | extracted | A |
 | pd_off | supply current with pd high | <= 10 uA | 0.0034 uA | ff_hot | 10.0 uA | extracted | A |
-| model_agree | model against transistors at -19 dBm | <= 0.5 dB | 0.17 dB | ss_cold | 0.33 dB | model and extracted | A |
+| model_agree | model against transistors at -19 dBm | <= 0.5 dB | 0.028 dB | ss_hot | 0.472 dB | model and extracted | A |
 | power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.24 mW | tt sample 11 | 0.76 mW | extracted | A |
 | s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 13.81 dB | tt sample 18 | 2.81 dB | extracted | A |
-| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -5.69 dBm | ss_cold | 1.31 dB | model, extracted | A |
+| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -3.15 dBm | ss_cold | 3.85 dB | model, extracted | A |
 | nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.84 dB | tt | 1.16 dB | extracted | A |
 | vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.36 V | ff_cold | 0.24 V | extracted | A |
 
@@ -87,8 +87,8 @@ benches at the corner crossings, on the schematic and on the extracted view. sig
 prints, lists what is still open.
 
 Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, are
-caught by `signoff run`: a layout slip in lna_bias (lvs of C), Rfeed drawn with ten units (the model row
-iip3 of A) and the OTA's inputs swapped in lna_bias (row s21 of B). doc/design_notes.md, section Planted
+caught by `signoff run`: a layout slip in lna_bias (lvs of C), Rfeed drawn in rppd instead of rsil (the
+model row iip3 of A) and the OTA's inputs swapped in lna_bias (row s21 of B). doc/design_notes.md, section Planted
 faults, gives each with its figures.
 
 ## Layout rules

@@ -407,20 +407,22 @@ a copy of the project, and each must turn a passing row or check into a failing 
 | patch | slip | where CI sees it | caught by |
 |---|---|---|---|
 | bias_island_via.patch | Via4 left out under the vb1 and vb2 capacitor islands | layout/lna_bias.py, rebuilt by `make layout` | lvs of signoff/onelna_bias.toml |
-| rfeed_ten_units.patch | Rfeed drawn and netlisted as ten units, Rrep left at fifteen | layout/lna_core.py and spice/lna_core.spice, rebuilt by `make layout` | model row iip3 of signoff/onelna.toml |
+| rfeed_rppd.patch | Rfeed drawn and netlisted in rppd instead of rsil, Rrep left in rsil | layout/lna_core.py and spice/lna_core.spice, rebuilt by `make layout` | model row iip3 of signoff/onelna.toml |
 | ota_inputs_swapped.patch | the OTA's inputs swapped | spice/lna_bias.spice, simulated as a schematic by signoff/onelna_core.toml | row s21 of signoff/onelna_core.toml |
 
-The Rfeed slip was worked on paper before it was planted. The loop holds the replica, not Q1, so the
-extra nine units add Ib1 times 17.5 kohm to Q1's base drop with no twin at Q3. With Ic0 = 5.52 mA,
-beta = 791 and VT = 25.9 mV at tt, Ic1 = Ic0 exp(-Ic1 17.5 kohm / (beta VT)) gives Ic1 near 0.28 Ic0.
-The held IIP3 of a degenerated junction falls roughly with its current, because the cubic term of the
-exponential is fixed in VT while the degeneration's loop gain falls with gm. A quarter to a third of
-the current should take 5 to 10 dB off the model's worst IIP3 (-5.69 dBm at ss_cold), past the
--10 dBm limit. The drawn fault then gave, in `signoff sim signoff/onelna.toml model --corner
-ss_cold,tt` on the extracted copy, Ic1 of 1.58 mA at ss_cold (1.90 mA at tt) and an IIP3 of
--11.19 dBm at ss_cold (-9.85 dBm at tt). iP1dB stays at -9.5 dBm and above, so iip3 is the row that
-catches it. The OTA slip turns the loop's feedback positive and drives vb1 to a rail, and S21 at tt falls
-to -43 dB.
+The Rfeed slip was worked on paper before it was planted. The same 0.5 x 143 um bar in rppd is about
+73 kohm instead of 1.9 kohm. The loop holds the replica, not Q1, so the extra 71 kohm carries Ib1 with
+no twin at Q3. With Ic0 = 5.52 mA, beta = 791 and VT = 25.9 mV at tt, Ic1 = Ic0 exp(-Ic1 71 kohm /
+(beta VT)) gives Ic1 near 0.12 Ic0. The IIP3 of a degenerated junction falls roughly with its current,
+so the model's worst IIP3 (-3.15 dBm at ss_cold) should drop well past the -10 dBm limit. The drawn
+fault then gave, in `signoff sim signoff/onelna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
+on the extracted copy, Ic1 of 0.77 mA at tt (0.50 to 1.41 mA over the corners) and an IIP3 of -10.47
+to -14.18 dBm, below the limit at every corner. model_agree fails as well (0.85 to 1.97 dB), and
+iP1dB at ss_cold (-19.24 dBm). The OTA slip turns the loop's feedback positive and drives vb1 to a
+rail, and S21 at tt falls to -43 dB.
+
+A first version of the Rfeed fault drew it as ten rsil units. It was caught by iip3 only as long as
+the model left out the harmonics of Q1's current (doc/failures.md, section Model), so it was replaced.
 
 ## Measurement code
 

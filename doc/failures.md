@@ -55,6 +55,8 @@ says extracted.
 
 | what failed | cause | fix |
 |---|---|---|
-| The model's gain at -19 dBm was 0.29 dB above the transistors at tt. | An exponential at Q1's terminals expands under drive, while the transistors compress: the emitter and base resistances carry the fundamental and take part of the drive off the junction. | A series resistance rs, measured in an `.ac` run of lna_core alone at 500 MHz (1.42 ohm at tt), and the describing function acts on the junction behind it. The error is now 0.09 to 0.17 dB. |
+| The model's gain at -19 dBm was 0.29 dB above the transistors at tt. | An exponential at Q1's terminals expands under drive, while the transistors compress: the emitter and base resistances carry the fundamental and take part of the drive off the junction. | A series resistance rs, measured in an `.ac` run of lna_core alone at 500 MHz (1.42 ohm at tt), and the describing function acts on the junction behind it. The error fell to 0.09 to 0.17 dB. |
+| With rs in the fundamental only, the model stayed flat or expanded up to -9 dBm while the transistors compressed steadily from -25 dBm (`make linearity`): its iP1dB at ss_hot was -4.84 dBm against -10.78 dBm. | The harmonics of Q1's current also flow through rs and the emitter network and flatten the current peaks. On Q1 alone with a stiff 75 mV sine, ngspice gave a large-signal gm of 0.1846 S, an exponential behind rs with all its harmonics 0.1768 S, and the fundamental-only form 0.2204 S. | The junction voltage carries harmonics 2f to 4f, each with its feedback impedance measured by an `.ac` run at that frequency. iP1dB at ss_hot is now -9.19 dBm, the gain is high by at most 0.34 dB at -9 dBm, and gain_err_db is 0.005 to 0.028 dB. |
 | A knee taken across Q2 gave no output limit. | Q2 keeps its current down to about 30 mV of Vce, because its forward collector junction pulls e2 down with c2. | The knee is the c2 voltage at which the cascode current falls to 90% of idle. |
 | The first-sizing decks in benches/feasibility/ no longer ran on the current netlists (a Newton step of the Cex sweep divided by zero, which was not traced further, and the transient took Q1's current as three times that of one instance, which is now a tenth of Q1). | They read the live netlists, which had moved on to ten Q1 instances and fifteen Rrep units. | They were removed from the tree. The design notes cite the commit where they ran. |
+| The planted fault with Rfeed drawn as ten rsil units stopped being caught once the model gained its harmonics: iip3 at ss_cold came to -9.9996 dBm against the -10 dBm limit. | The slip cuts Ic1 to about a third, which costs the held IIP3 about 6.8 dB, and the better model had moved the worst IIP3 from -5.69 to -3.15 dBm. | The fault was replaced by Rfeed drawn in rppd instead of rsil, which takes IIP3 below the limit at every corner (-10.47 to -14.18 dBm). |

@@ -2,7 +2,8 @@
 
 The model predicts the gain, match, noise and compression of the whole LNA at 6.985 GHz from a few
 block simulations at one corner. It treats the LNA as a linear two-port around one nonlinear
-device, Q1, whose large-signal behaviour is a describing function of an exponential junction. The
+device, Q1. Q1 is an exponential junction whose current is found from the Bessel describing
+function, with the junction's harmonics in balance with its series resistance and the network. The
 equations live in onelna/model.py. The command bench `model` (onelna/modelbench.py, with its decks
 in benches/model/) runs the block simulations on the same netlists as every other bench, so on the
 extracted lna_core and lna_bias where they are drawn, with the coils and the vb1 line of the top
@@ -25,47 +26,77 @@ Q1 is an exponential junction behind a series resistance rs:
 Ic = Is exp(vj / VT)        vbe = vj + rs Ic        VT = kT/q at the corner's temperature
 ```
 
-For a junction voltage vj = Vj + x VT cos(wt) the collector current has a mean of Ic1 e^u I0(x) and
-a fundamental of 2 Ic1 e^u I1(x), where u VT is the shift of the DC junction voltage from idle.
-The junction's large-signal transconductance and the one seen at Q1's terminals are then
+Under drive the junction voltage is vj = Vj + u VT + VT Re(sum_k z_k e^(ikwt)), where z_1 = x is
+real and sets the phase, z_2 to z_4 are the junction's own harmonics and u VT is the shift of the
+DC junction voltage from idle. The exponential of a cosine is the Bessel series
 
 ```
-Gm(x) = gm0 e^u 2 I1(x) / x        gm0 = Ic1 / VT
-G(x)  = Gm / (1 + rs Gm)           G0 = G(0)
+exp(x cos(wt)) = sum_n I_n(x) e^(inwt)
 ```
 
-As usual for a describing function, the harmonics that the current drives through rs are left out.
+so for a pure cosine the collector current has a mean of Ic1 e^u I0(x) and a fundamental of
+2 Ic1 e^u I1(x), which is the describing function of the junction. With harmonics present, each
+factor exp(|z_k| cos(kwt + a_k)) has its own Bessel series and the current's spectrum is their
+convolution (`exponential_spectrum`). For z_2 = z_3 = ... = 0 this is again I0 and 2 I1.
+
+### Harmonics at the junction
+
+The collector current's harmonics I_k flow through rs and through the network around Q1, and both
+put a voltage at the junction at kf:
+
+```
+z_k VT = (Zk / (1 + Zk G0) - rs) I_k        k = 2 to 4
+```
+
+Zk is vbe per ampere of extra collector current at kf, measured in the same way as Zb below. The
+measured response holds Q1's small-signal gm G0, which the harmonic currents replace, so the loop
+through G0 is taken back out. At tt, Zk / (1 + Zk G0) - rs is -3.56 - 1.11j ohm at 2f
+and -3.38 - 4.01j ohm at 3f. This is a degeneration by rs and the emitter coil together, and it
+flattens the current's peaks. The model stops at 4f. At 5f the vbe response nearly cancels the loop through G0
+(1 + Z5 G0 is about 0.08 at tt), so the result would rest on the phase of Q1's gm at 35 GHz, which
+the model does not hold. Leaving out 4f and 5f as well moves the gain at -9 dBm by 0.01 dB at tt.
+
+A describing function with rs acting on the fundamental alone lets the peaks grow as the
+exponential does, so its gain expands under drive. We checked this on Q1's ten instances alone at
+tt, self-heating off, driven by a stiff 75 mV sine between base and emitter at the idle bias. The
+large-signal gm was 0.1846 S in ngspice, 0.1768 S for an exponential behind 1.42 ohm with all its
+harmonics, and 0.2204 S for the fundamental-only describing function. In a transient of the whole
+LNA at tt and -10 dBm, Q1's collector current over vbe fell from 0.1681 S at -40 dBm to 0.1518 S.
+The model gives 0.1638 S and 0.1499 S, where the fundamental-only describing function stays at
+0.163 S.
 
 ### Bias shift
 
-Under drive the mean collector current rises by dIc = Ic1 (e^u I0(x) - 1). Its base current
-dIc / beta flows through Rfeed and the feed behind vb1, and the emitter current through the DC
-resistance of Le. Both drops and the one across rs lower the junction's DC voltage:
+Under drive the mean collector current rises by dIc = Ic1 (e^u M - 1), where M is the mean of the
+junction waveform's exponential (I0(x) for a pure cosine). Its base current dIc / beta flows
+through Rfeed and the feed behind vb1, and the emitter current through the DC resistance of Le.
+Both drops and the one across rs lower the junction's DC voltage:
 
 ```
 -u VT = dIc R        R = (Rfeed + Rvb1) / beta + Re (1 + 1/beta) + rs
 ```
 
-This has a closed form, u = c - W(c I0(x) e^c) with c = Ic1 R / VT and W the Lambert function. At
-tt and -19 dBm, for example, x is 0.74 and u is -0.064, so the junction sits 1.6 mV lower than at
-idle and the mean current is 7% up.
+This has a closed form, u = c - W(c M e^c) with c = Ic1 R / VT and W the Lambert function. At tt
+and -10 dBm, for example, u is -0.46 and the mean current is 8.37 mA, against 8.40 mA in a
+transient of the transistors.
 
 ### The loop around Q1
 
 Le, the input match and the output network feed Q1's current back to its own vbe. We take this
 from two `.ac` runs of the whole LNA at 6.985 GHz. In the first the source is driven, which gives
 vbe, vout and vc2 per volt of open-circuit source (Hs, Ho, Hc). In the second a 1 A test current
-runs from c2 into e1, where it stands for extra collector current of Q1 (Zb, Zo, Zc). By
-superposition the extra current (G(x) - G0) vbe gives
+runs from c2 into e1, where it stands for extra collector current of Q1 (Zb, Zo, Zc). With I1 the
+fundamental collector current, superposition gives
 
 ```
-vbe  = Hs Vs / (1 - Zb (G - G0))        x VT (1 + rs Gm) = |vbe|
-vout = Ho Vs + Zo (G - G0) vbe
-vc2  = Hc Vs + Zc (G - G0) vbe
+vbe  = x VT + rs I1
+Hs Vs = vbe (1 + Zb G0) - Zb I1
+vout = Ho Vs + Zo (I1 - G0 vbe)
+vc2  = Hc Vs + Zc (I1 - G0 vbe)
 ```
 
-The second line is solved for x. The model takes the first root above zero drive, so a rising sweep
-follows the branch that starts at small signal.
+For a source amplitude Vs, x, z_2 to z_4 and u are solved together (scipy's `root`), starting
+from the fundamental-only solution. That start follows the branch that grows from small signal.
 
 ### Output limit
 
@@ -88,8 +119,7 @@ each give third-order products that meet the fundamentals at P = 1/|k|. We take 
 -50 dBm, extrapolated to zero drive. Two tones beat, and whether the bias follows that beat
 depends on their spacing, which the specification does not give. We therefore compute k with the
 bias settled (tones closer than the feed's bandwidth) and with it held at idle (tones farther
-apart), and report the lower IIP3. It is the held case at every corner, because the bias shift
-then no longer offsets the expansion of the exponential.
+apart), and report the lower IIP3. The held case is the lower one at every corner but ss_hot.
 
 ## Parameters
 
@@ -107,6 +137,7 @@ values are from the run below at tt, on the extracted lna_core and lna_bias.
 | V(c2), knee | operating point, and a DC sweep of the c2 source down from V(c2), where the collector current falls to 90% of idle | 1.789 V, 0.718 V |
 | Hs, Ho, Hc | whole LNA in `.ac` at 6.985 GHz, source driven | 0.353, 2.58, 4.47 V/V in magnitude |
 | Zb, Zo, Zc | the same with 1 A from c2 into e1 | 2.50, 26.6, 46.0 ohm in magnitude |
+| Z2 to Z4 | the same test current in `.ac` at 2, 3 and 4 times 6.985 GHz, vbe per ampere | 1.77, 3.03, 4.83 ohm in magnitude |
 | S | whole LNA in `.sp`, 161 points over the band | S21 14.27 dB |
 | input noise | whole LNA in `.noise`, 33 points over the band | NF 1.84 dB |
 | VT | kT/q at the corner's temperature | 25.86 mV |
@@ -117,51 +148,98 @@ the self-heating of Q1, which does not act over an RF period.
 
 Rfeed is measured, so it follows the drawn resistor whatever its unit count. In a run at tt with
 `--no-transistors` on a copy of the extracted netlist whose Rfeed is ten times as long, Rfeed reads
-19.27 kohm and Ic1 falls to 1.91 mA, and every figure of the model moves with them. For a plain
-feed the isolation resistor and the diode replica appear in Rvb1.
+19.27 kohm and Ic1 falls to 1.91 mA, and every figure of the model moves with them (iP1dB
+-14.26 dBm, IIP3 -8.40 dBm). For a plain feed the isolation resistor and the diode replica appear
+in Rvb1.
 
 ## Results
 
-From `signoff sim signoff/onelna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out
-/tmp/model/run`, extracted lna_core and lna_bias. Gains are in dB, at 6.985 GHz.
+From `signoff sim signoff/onelna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`,
+extracted lna_core and lna_bias. Gains are in dB, at 6.985 GHz.
 
 | corner | iP1dB | IIP3 (held) | IIP3 (settled) | gain -40 dBm, model | gain -19 dBm, model | gain -19 dBm, transistors | gain_err_db | NF, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.10 dBm | -3.96 dBm | 8.53 dBm | 14.27 | 14.28 | 14.16 | 0.12 | 1.84 dB |
-| ss_cold | -2.13 dBm | -5.69 dBm | 5.19 dBm | 13.82 | 13.86 | 13.68 | 0.17 | 1.79 dB |
-| ss_hot | -4.84 dBm | -3.12 dBm | 2.15 dBm | 12.81 | 12.75 | 12.64 | 0.11 | 2.64 dB |
-| ff_cold | -3.87 dBm | -5.14 dBm | -0.54 dBm | 15.35 | 15.47 | 15.33 | 0.14 | 1.23 dB |
-| ff_hot | -5.37 dBm | -2.58 dBm | 6.33 dBm | 14.65 | 14.67 | 14.59 | 0.09 | 1.82 dB |
+| tt | -6.08 dBm | -1.47 dBm | 0.09 dBm | 14.27 | 14.17 | 14.16 | 0.010 | 1.84 dB |
+| ss_cold | -4.72 dBm | -3.15 dBm | -1.42 dBm | 13.82 | 13.70 | 13.69 | 0.012 | 1.79 dB |
+| ss_hot | -9.19 dBm | -0.93 dBm | -1.59 dBm | 12.81 | 12.67 | 12.64 | 0.028 | 2.64 dB |
+| ff_cold | -5.96 dBm | -2.25 dBm | 2.70 dBm | 15.35 | 15.31 | 15.33 | 0.015 | 1.23 dB |
+| ff_hot | -6.88 dBm | 0.00 dBm | 2.21 dBm | 14.65 | 14.59 | 14.59 | 0.005 | 1.82 dB |
 
 | row | limit | worst | at |
 |---|---|---|---|
-| ip1db | >= -19 dBm | -5.37 dBm | ff_hot |
-| iip3 | >= -10 dBm | -5.69 dBm | ss_cold |
-| iip3_stretch | >= -7 dBm | -5.69 dBm | ss_cold |
-| model_agree | <= 0.5 dB | 0.17 dB | ss_cold |
+| ip1db | >= -19 dBm | -9.19 dBm | ss_hot |
+| iip3 | >= -10 dBm | -3.15 dBm | ss_cold |
+| iip3_stretch | >= -7 dBm | -3.15 dBm | ss_cold |
+| model_agree | <= 0.5 dB | 0.028 dB | ss_hot |
 
 The transistor gain is a transient of the whole LNA at -40 and -19 dBm in the same command,
 measured over periods 140 to 210 as the large bench does. Its -40 dBm gain and the model's agree
-within 0.003 dB at every corner. The run took 2 min 50 s for the five corners on two workers,
-about 50 s a corner, of which the model's own simulations take 2 s and the two transients the rest.
+within 0.002 dB at every corner. The run took 2 min 44 s for the five corners on two workers. At
+each corner the model's own simulations take about 2 s, the sweep for iP1dB and the two
+intercepts about 1.5 s, and the two transients the rest.
+
+### Against the compression sweep
+
+The transistor points below are the compression bench of the linearity record (`make
+linearity`, extracted view, Q1's current settled over 490 periods). The model points are
+`gain_db` on the parameters of the run above.
+
+| pin (dBm) | tt, transistors | tt, model | ss_hot, transistors | ss_hot, model | ff_cold, transistors | ff_cold, model |
+|---|---|---|---|---|---|---|
+| -40 | 14.27 | 14.27 | 12.81 | 12.81 | 15.35 | 15.35 |
+| -25 | 14.24 | 14.24 | 12.77 | 12.78 | 15.34 | 15.34 |
+| -19 | 14.16 | 14.17 | 12.64 | 12.67 | 15.33 | 15.31 |
+| -16 | 14.07 | 14.09 | 12.47 | 12.53 | 15.31 | 15.29 |
+| -14 | 13.98 | 14.02 | 12.29 | 12.39 | 15.31 | 15.28 |
+| -12 | 13.85 | 13.92 | 12.02 | 12.19 | 15.30 | 15.28 |
+| -10 | 13.67 | 13.82 | 11.67 | 11.93 | 15.10 | 15.30 |
+| -9 | 13.50 | 13.77 | 11.46 | 11.78 | 14.89 | 15.23 |
+
+At ss_hot the transistors reach iP1dB at -10.78 dBm and the model at -9.19 dBm. The model
+compresses at every corner where the transistors do, and is high by 0.27 to 0.34 dB at -9 dBm. The
+transistors' two-tone IIP3 (6.975 and 6.995 GHz) is -0.08, -1.99 and +3.78 dBm at tt, ss_hot and
+ff_cold. The settled intercept comes within 0.2, 0.4 and 1.1 dB of these, and the reported lower
+one sits 1.4 dB below at tt, 0.4 dB above at ss_hot and 6.0 dB below at ff_cold.
 
 ## What the model leaves out
 
-At -19 dBm the transistors compress by 0.03 to 0.17 dB, while the model stays within +0.11 and
--0.06 dB of its small-signal gain, so its gain is high by 0.09 to 0.17 dB at every corner. The
-depletion and diffusion charge of Q1, Q1's Cmu and Q2 are linear in the model, and these are the
-likely sources of the rest.
+We sized the other candidates for the compression in block simulations of the extracted lna_core
+and its Q1 instances. These were one-off decks built on the model bench's netlists, and the
+figures below are from them.
 
-At iP1dB the model's collector swing is 1.2 to 2.5 V in amplitude, so Q2 would see a Vce far past
-the 1.6 V of the kit's card and its breakdown, which the model does not limit. The iP1dB figure is
-the model's electrical compression, and the vce rows bound the swing on transistors at -19 dBm.
+| candidate | how it was sized | size |
+|---|---|---|
+| high injection and quasi-saturation of Q1 | DC sweep of Ic against Vbe in lna_core alone at tt, self-heating off | dVbe/dIc - VT/Ic is 0.98 ohm at 5.5 mA and 0.87 ohm at 25 mA, so the exponential with rs holds to 4.6 times idle |
+| Q1's diffusion charge | Q1's instances alone at ss_hot, `.ac` at 4.3 and 7.2 mA | input capacitance 191 and 208 fF, so the charge grows by 0.30 ps times the gm. This charge current of the extra collector current, fed back through the measured b1 to e1 response, moves the gain at -9 dBm by 0.004 dB |
+| Q1's Vce swing | transient of the whole LNA at ss_hot and -9 dBm | e2 swings 103 mV and Q1's Vce is 0.60 V at its lowest |
+| knee of the cascode | the knee sweep of the bench against the transient's trough of c2 | c2 falls to 0.90 V at ss_hot and -9 dBm, where the sweep keeps 99.97% of the current |
+| avalanche in Q2 | DC sweep of c2 upward at ff_cold | +0.3% of collector current at 2.8 V |
+
+None of these is large enough to add. What is left shows in the transient at ss_hot and -9 dBm,
+split by node against -40 dBm. Q1's collector current over vbe falls by 1.95 dB in the transistors
+and by 1.57 dB in the model, while vbe per volt of source rises by 0.69 and 0.48 dB. The
+transimpedance from Q1's current to c2 falls by 0.09 dB in the transistors and rises by 0.06 dB in
+the model. The input side thus leaves 0.17 dB and the output side 0.15 dB of the 0.32 dB gap. Q1's
+collector current lags vbe by about 1.3 ps in a small-signal sweep of its instances alone to 35 GHz
+at ss_hot. The model's harmonic currents carry no such delay, which is the likely source of the
+input share. The output share belongs to Q2, whose emitter moves by 103 mV and whose charge is
+linear in the model.
+
+At ff_cold the transistors hold their gain to -12 dBm and then drop by 0.41 dB to -9 dBm. Here c2
+falls to 0.80 V at -10 dBm in the model, into the soft start of the knee (99% of the current at
+0.82 V). The model clips only where the sweep reaches 90%, so it misses the start of that drop.
+
+At iP1dB the model's collector swing is 0.70 V (ss_hot) to 1.74 V (ff_cold) in amplitude, so Q2
+would see a Vce past the 1.6 V of the kit's card, which the model does not limit. The iP1dB
+figure is the model's electrical compression, and the vce rows bound the swing on transistors at
+-19 dBm.
 
 Self-heating is not modelled. The model answers for times shorter than the thermal time
 constants, as the transient comparison does. Its bias shift is the settled one, including the
 feed behind vb1. The transient, over 20 to 30 ns, has b1 settled through Rfeed (about 5 ns) but
 vb1 held by Cc, so it lacks the Rvb1 share of the shift, which is 3 to 5% of the base term with
-the replica loop. A plain feed with a large isolation resistor and a large capacitor at vb1 would lack
-most of it, and gain_err_db then compares a settled model with an unsettled transient.
+the replica loop. A plain feed with a large isolation resistor and a large capacitor at vb1
+would lack most of it, and gain_err_db then compares a settled model with an unsettled transient.
 
 ## Use
 
