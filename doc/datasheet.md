@@ -95,6 +95,22 @@ its loss, because Re3 in the replica is 15 times it (3.53 ohm) and the core curr
 that ratio. A drawn Le, with its leads, should keep to about 0.235 ohm. We estimate that 0.03 ohm more
 lowers Q1's current by about 0.6% against the replica. Le and Lc carry the full core current.
 
+## Linearity
+
+The specification judges iP1dB and IIP3 from the model (doc/model.md), whose parameters the `model`
+bench measures on the extracted cells at each corner. In the run behind the tables the model gives an
+iP1dB of -9.19 dBm at worst (ss_hot) and an IIP3 of -3.15 dBm at worst (ss_cold), and its gain at
+-19 dBm agrees with the transistors within 0.03 dB. On transistors, `make linearity` sweeps a
+6.985 GHz tone up to -9 dBm after Q1's current has settled. The gain falls by less than 1 dB up to
+-9 dBm at tt and ff_cold, and reaches iP1dB at -10.78 dBm at ss_hot. Two tones at 6.975 and
+6.995 GHz give an IIP3 of -0.08, -1.99 and +3.78 dBm at tt, ss_hot and ff_cold (doc/linearity.md).
+
+Because vb1 is held by the replica loop, a strong tone raises Q1's mean current instead of pulling it
+down. Against a resistor feed with the same idle current at tt, the loop halves the gain drop at
+-19 dBm (0.10 against 0.23 dB) and the desensitisation by a -19 dBm blocker 160 MHz away (0.09 against
+0.20 dB), and it holds Q1's idle current within 4% of tt at ss_hot and ff_cold, where the resistor
+feed moves it to 2.9 and 10.6 mA (doc/plain_feed.md).
+
 ## Touchstone files
 
 `make s2p` simulates the stab and sp benches on the extracted cells at tt, ss_cold, ss_hot, ff_cold

@@ -47,10 +47,10 @@ Fixed-seed mismatch samples at tt.
 
 | figure | unit | limit | min | typ | max | tt | ss_cold | ss_hot | ff_cold | ff_hot | signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| iP1dB at 6.985 GHz | dBm | >= -19 dBm | -5.37 | -4.1 | -2.128 | -4.1 | -2.128 | -4.842 | -3.872 | -5.37 | met |
-| IIP3 at 6.985 GHz | dBm | >= -10 dBm | -5.689 | -3.965 | -2.578 | -3.965 | -5.689 | -3.125 | -5.142 | -2.578 | met |
-| IIP3 at 6.985 GHz | dBm | >= -7 dBm (stretch) | -5.689 | -3.965 | -2.578 | -3.965 | -5.689 | -3.125 | -5.142 | -2.578 | met (stretch) |
-| model against transistors, -19 dBm | dB | <= 0.5 dB | 0.08875 | 0.1206 | 0.1709 | 0.1206 | 0.1709 | 0.1112 | 0.1387 | 0.08875 | met |
+| iP1dB at 6.985 GHz | dBm | >= -19 dBm | -9.19 | -6.075 | -4.724 | -6.075 | -4.724 | -9.19 | -5.963 | -6.879 | met |
+| IIP3 at 6.985 GHz | dBm | >= -10 dBm | -3.149 | -1.467 | -0.004427 | -1.467 | -3.149 | -1.587 | -2.249 | -0.004427 | met |
+| IIP3 at 6.985 GHz | dBm | >= -7 dBm (stretch) | -3.149 | -1.467 | -0.004427 | -1.467 | -3.149 | -1.587 | -2.249 | -0.004427 | met (stretch) |
+| model against transistors, -19 dBm | dB | <= 0.5 dB | 0.004721 | 0.01028 | 0.02837 | 0.01028 | 0.01176 | 0.02837 | 0.01511 | 0.004721 | met |
 
 ## Schematic view (run B)
 
@@ -98,4 +98,6 @@ Rollett K and B1 from 10 MHz to 40 GHz, from the stab bench. Run A, lna_core and
 
 Core current (DC current of Le) through the supply ramp, pd high from 21 to 41 us and pd falling (right, close up), from the startup bench. Run A, lna_core and lna_bias extracted (capacitance only), coils as lumped models, at tt, ss_cold, ss_hot, ff_cold, ff_hot.
 
-The compression curve (linearity_compression.png) is not yet generated.
+![compression](linearity_compression.png)
+
+The compression curve is drawn by the model's own generator, which names its run.

@@ -12,14 +12,14 @@ parameters, measured by its bench at the same corner.
 
 From `make linearity`, which ran `signoff sim benches/linearity/onelna_linearity.toml compression
 twotone modelfit --corner tt,ss_hot,ff_cold --samples 0 -j 2 --out build/linearity/run` and then
-`python3 -m onelna.linearity report` on that folder (22 min 46 s on two threads). Differences are
+`python3 -m onelna.linearity report` on that folder (about 23 minutes on two threads). Differences are
 the model minus the transistors.
 
 | corner | iP1dB, transistors | iP1dB, model | difference | IIP3, transistors | IIP3, model | difference |
 |---|---|---|---|---|---|---|
-| tt | above -9 dBm | -4.10 dBm | n/a | -0.08 dBm | -3.96 dBm | -3.88 dB |
-| ss_hot | -10.78 dBm | -4.84 dBm | +5.94 dB | -1.99 dBm | -3.12 dBm | -1.13 dB |
-| ff_cold | above -9 dBm | -3.87 dBm | n/a | +3.78 dBm | -5.14 dBm | -8.93 dB |
+| tt | above -9 dBm | -6.08 dBm | n/a | -0.08 dBm | -1.47 dBm | -1.39 dB |
+| ss_hot | -10.78 dBm | -9.19 dBm | +1.59 dB | -1.99 dBm | -1.59 dBm | +0.41 dB |
+| ff_cold | above -9 dBm | -5.96 dBm | n/a | +3.78 dBm | -2.25 dBm | -6.03 dB |
 
 At tt and ff_cold the transistors lose less than 1 dB up to -9 dBm (0.77 dB and 0.46 dB), so
 their iP1dB lies above the sweep and has no difference to show. The two-tone slopes were 2.94,
@@ -27,10 +27,14 @@ their iP1dB lies above the sweep and has no difference to show. The two-tone slo
 
 ![gain against input power](linearity_compression.png)
 
-The picture shows the transistors as points and the model as lines, from the same run. Note that
-the model expands by up to 0.6 dB where the transistors compress, and that its iP1dB and IIP3 miss
-the transistors by several dB. This is the model as it stands in this run, and nothing here has been
-tuned to close the gap.
+The picture shows the transistors as points and the model as lines, from the same run. The model
+compresses wherever the transistors do, and its gain is high by at most 0.27, 0.32 and 0.34 dB at
+-9 dBm (tt, ss_hot, ff_cold). At ff_cold the transistors drop 0.41 dB between -12 and -9 dBm, where
+c2 reaches the soft start of the cascode's knee, which the model clips only at 90% of the current.
+The model's IIP3 is the lower of two intercepts, one with the bias settled and one with it held at
+idle (doc/model.md). The settled one comes within 0.2, 0.4 and 1.1 dB of the transistors' two tones,
+and the reported one lies 1.4 and 6.0 dB below the transistors at tt and ff_cold and 0.4 dB above
+at ss_hot. Nothing in the model has been tuned to these points.
 
 Q1's mean current rises with drive at every corner, as the stiff feed intends. At -19 dBm it sits
 7.4% above idle at tt, 3.3% at ss_hot and 14.7% at ff_cold, and at -9 dBm it reaches 9.0 mA,

@@ -42,7 +42,7 @@ signoff/onelna.toml with the long RF benches added. The resistor feed is run by 
 benches/plain/onelna_plain.toml into build/plain/resistor, with decks that `python3 -m
 onelna.plainfeed generate` makes from the product's own. Both use the extracted lna_core. lna_bias is
 extracted in the first, lna_bias_plain is a schematic in the second. `python3 -m onelna.plainfeed
-report` writes the tables below into build/plain/summary.md. The whole target took 24 min 53 s on
+report` writes the tables below into build/plain/summary.md. The whole target took about 25 minutes on
 two threads. The resistor feed's run ends with status 1, because it misses rows of the
 specification (below), and the target goes on to the report, which fails on any missing figure.
 
@@ -107,20 +107,22 @@ the resistor feed was not run, so its column has no transistor figure.
 
 | figure | corner | replica, transistors | replica, model | resistor, transistors | resistor, model |
 |---|---|---|---|---|---|
-| settled gain at -19 dBm (dB) | tt | 14.16 | 14.28 | 14.05 | 14.19 |
-| settled gain at -19 dBm (dB) | ss_hot | 12.64 | 12.75 | 9.45 | 9.64 |
-| settled gain at -19 dBm (dB) | ff_cold | 15.33 | 15.47 | 17.10 | 17.17 |
-| iP1dB (dBm) | tt | above -9 | -4.10 | -11.96 | -6.41 |
-| iP1dB (dBm) | ss_hot | -10.78 | -4.84 | -13.91 | -9.44 |
-| iP1dB (dBm) | ff_cold | above -9 | -3.87 | -10.27 | -8.28 |
-| IIP3 (dBm) | tt | -0.08 | -3.96 | not run | -3.99 |
-| IIP3 (dBm) | ss_hot | -1.99 | -3.12 | not run | -6.38 |
-| IIP3 (dBm) | ff_cold | +3.78 | -5.14 | not run | +0.89 |
+| settled gain at -19 dBm (dB) | tt | 14.16 | 14.17 | 14.05 | 14.08 |
+| settled gain at -19 dBm (dB) | ss_hot | 12.64 | 12.67 | 9.45 | 9.52 |
+| settled gain at -19 dBm (dB) | ff_cold | 15.33 | 15.31 | 17.10 | 17.11 |
+| iP1dB (dBm) | tt | above -9 | -6.08 | -11.96 | -10.75 |
+| iP1dB (dBm) | ss_hot | -10.78 | -9.19 | -13.91 | -12.51 |
+| iP1dB (dBm) | ff_cold | above -9 | -5.96 | -10.27 | -9.24 |
+| IIP3 (dBm) | tt | -0.08 | -1.47 | not run | -2.83 |
+| IIP3 (dBm) | ss_hot | -1.99 | -1.59 | not run | -4.95 |
+| IIP3 (dBm) | ff_cold | +3.78 | -2.25 | not run | +1.35 |
 
-The replica's transistor IIP3 comes from `make linearity` (doc/linearity.md). The model gets the
-sign of the gain at -19 dBm right at every corner, with the replica loop 0.09 dB ahead at tt
-against 0.11 dB on transistors, and it places the resistor feed's iP1dB below the replica loop's.
-Its iP1dB sits 2 to 6 dB above the transistors, so it understates what the resistor feed loses.
+The replica's transistor IIP3 comes from `make linearity` (doc/linearity.md). The model's gain at
+-19 dBm lies within 0.07 dB of the transistors for both feeds at every corner, with the replica loop
+0.09 dB ahead at tt against 0.11 dB on transistors. It places the resistor feed's iP1dB 4.7 dB below
+the replica loop's at tt, 3.3 dB at ss_hot and 3.3 dB at ff_cold, and where the transistors reach
+their iP1dB the model is 1.0 to 1.6 dB above them, so it slightly understates what the resistor feed
+loses.
 
 ## How it is measured
 
