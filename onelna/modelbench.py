@@ -401,9 +401,12 @@ def main(argv=None):
     parameters = measure(simulator, temperature)
     parameters.to_json(folder / PARAMETERS_FILE)
 
+    # iip3_dbm is the lower of the two, as model.iip3_dbm gives it
+    iip3_settled = model.iip3_bias_dbm(parameters, True)
+    iip3_held = model.iip3_bias_dbm(parameters, False)
     lines = [
         figure("ip1db_dbm", model.ip1db_dbm(parameters)),
-        figure("iip3_dbm", model.iip3_dbm(parameters)),
+        figure("iip3_dbm", min(iip3_settled, iip3_held)),
     ]
     gain_m19 = model.gain_db(parameters, model.LARGE_DBM)
     if not args.no_transistors:
@@ -419,8 +422,8 @@ def main(argv=None):
         figure("s11_model_db", s11),
         figure("s22_model_db", s22),
         figure("nf_model_db", model.noise_figure_db(parameters)),
-        figure("iip3_settled_dbm", model.iip3_bias_dbm(parameters, True)),
-        figure("iip3_held_dbm", model.iip3_bias_dbm(parameters, False)),
+        figure("iip3_settled_dbm", iip3_settled),
+        figure("iip3_held_dbm", iip3_held),
         figure("rfeed_ohm", parameters.rfeed_ohm),
         figure("feed_ohm", parameters.feed_ohm),
         figure("beta", parameters.beta),
