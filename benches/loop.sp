@@ -11,9 +11,9 @@ onelna replica bias loop, broken at vb1
 
 xlb rfin in vss lna_coil l={lb_l} q={lb_q} cturn={lb_cturn}
 xle e1 vss vss lna_coil l={le_l} q={le_q} cturn={le_cturn}
-xlc vdd c2 vss lna_coil l={lc_l} q={lc_q} cturn={lc_cturn}
+xlc vrf c2 vss lna_coil l={lc_l} q={lc_q} cturn={lc_cturn}
 
-xcore in e1 c2 rfout vb1_core vb2 vc3 vdd vss lna_core
+xcore in e1 c2 rfout vb1_core vb2 vc3 vdd vrf vss lna_core
 xbias vdd vss pd vb1_bias vb2 vc3 lna_bias
 
 * vb1 line between the cells, an estimate

@@ -3,11 +3,15 @@ onelna noise figure over the band
 .include spice/onelna.spice
 .include spice/lna_coil.spice
 
-xdut rfin rfout vdd 0 pd onelna
+xdut rfin rfout vdd vss pd onelna
+
+* supply and ground leads, as in the sp bench
+.param lsup=0.5n lgnd=1p
+lgnd vss 0 {lgnd}
 
 * supply
 vsup vsup 0 {vdd}
-lsup vsup vsup_l 0.5n
+lsup vsup vsup_l {lsup}
 rsup vsup_l vdd 0.1
 
 * pd held low, the edge lies past the run
@@ -18,9 +22,9 @@ rpd pd_src pd 1k
 * noise alone and the post step refers it to a 290 K source at every corner.
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
-rload rfout 0 50 noisy=0
+rload rfout vss 50 noisy=0
 cpad_in rfin 0 30f
-cpad_out rfout 0 30f
+cpad_out rfout vss 30f
 
 * KLU gives wrong .noise results here
 .options sparse

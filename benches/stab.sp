@@ -3,11 +3,17 @@ onelna stability from 10 MHz to 40 GHz
 .include spice/onelna.spice
 .include spice/lna_coil.spice
 
-xdut rfin rfout vdd 0 pd onelna
+xdut rfin rfout vdd vss pd onelna
+
+* supply and ground leads, as a radio team may give them
+* The source returns to the board (node 0), the load to the block's vss as
+* the mixer would, so a ground lead shared by both loops couples them.
+.param lsup=0.5n lgnd=1p
+lgnd vss 0 {lgnd}
 
 * supply
 vsup vsup 0 {vdd}
-lsup vsup vsup_l 0.5n
+lsup vsup vsup_l {lsup}
 rsup vsup_l vdd 0.1
 
 * pd held low, the edge lies past the run
@@ -16,9 +22,9 @@ rpd pd_src pd 1k
 
 * 50 ohm ports and pads
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
-vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+vout rfout vss dc 0 ac 0 portnum 2 z0 50
 cpad_in rfin 0 30f
-cpad_out rfout 0 30f
+cpad_out rfout vss 30f
 
 * K and B1 at 10 MHz are differences of numbers near 1, so the S-parameters
 * go to the post step in a binary raw file, never through printed text.

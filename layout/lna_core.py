@@ -66,6 +66,8 @@ YQ1, YQ2 = 48.0, 66.0     # Q1 and Q2 rows
 E1_BUS = (YQ1 - 2.5, YQ1 + 6.0)
 TOP = 151.0
 GAP = 1.6
+LEFT = -154.0             # left edge, past the supply decoupling
+VRF = (121.5, 141.5)      # vrf strap
 
 # Q1 row, replica at its centre
 q1 = [("xq1" + c, 3) for c in "abcdefghij"]
@@ -107,7 +109,7 @@ box("Metal2", q3a.base_left, YQ1 - 3.2, q3b.base_right, YQ1 - 1.5)
 VC3 = (q4.x - 0.2, q4.x + 2.05)
 box("Metal1", VC3[0], YQ1 + 1.02, VC3[1], YQ1 + 7.6)
 stack("Metal1", "Metal4", VC3[0], YQ1 + 5.9, VC3[1], YQ1 + 7.6)
-box("Metal4", 0.0, YQ1 + 6.2, VC3[1], YQ1 + 7.2)
+box("Metal4", LEFT, YQ1 + 6.2, VC3[1], YQ1 + 7.2)
 
 VB2 = (q4.x - 0.5, q4.x + 2.35)
 box("Metal1", VB2[0], 35.5, VB2[1], YQ1 - 1.02)
@@ -249,7 +251,7 @@ box("Metal2", q3b.x - 0.5, 33.5, q3b.x + 0.5, YQ1 - 3.2)
 # vb2 to the left edge
 box("Metal2", 26.0, 35.5, 27.5, YQ2 - 7.0)
 stack("Metal2", "Metal4", 26.0, YQ2 - 8.6, 27.5, YQ2 - 7.0)
-box("Metal4", 0.0, YQ2 - 8.4, 27.5, YQ2 - 7.2)
+box("Metal4", LEFT, YQ2 - 8.4, 27.5, YQ2 - 7.2)
 
 # Cin, Cex and Crep
 cin_x, cin_y = 38.0, 2.0
@@ -307,30 +309,87 @@ for q in (q3a, q3b):
 box("Metal1", q3a.centre - re3_w / 2, re3_y - 1.7, q3b.centre + re3_w / 2, re3_y - 0.7)
 box("Metal1", VB2[1] + 1.5, re3_y - 1.7, VB2[1] + 2.5, YQ1 - 6.5)
 
-# Cdec, and Rdamp and Cout at the c2 pin
+
+def plate_cuts(cell, x, y, x1, y1, x2, y2):
+    """TopVia2 from a TopMetal2 box down to the top plate of a MIM placed at (x, y)."""
+    plate = kit.region(layout, cell, "TopMetal1").bbox().to_dtype(layout.dbu).moved(pya.DVector(x, y))
+    cuts("TopVia2", max(plate.left, x1) + 0.5, max(plate.bottom, y1) + 0.5,
+         min(plate.right, x2) - 0.5, min(plate.top, y2) - 0.5)
+
+
+# Cdec
+cdec = device("cmim", w="58u", l="58u")
 cdec_x, cdec_y = 33.0, 87.0
-kit.place(top, device("cmim", w="58u", l="58u"), cdec_x, cdec_y)
+kit.place(top, cdec, cdec_x, cdec_y)
 box("Metal5", RAIL[0], 100.0, cdec_x + 0.5, 104.0)
 stack("Metal1", "Metal5", RAIL[0], 100.0, RAIL[1], 104.0)
-VDD_TM2 = (56.0, 62.0)
-box("TopMetal2", VDD_TM2[0], 136.5, TRUNK[0] - 4.0, 140.3)
-box("TopMetal2", VDD_TM2[0], 136.5, VDD_TM2[1], TOP)
-cuts("TopVia2", VDD_TM2[0] + 0.5, 137.0, cdec_x + 57.5, 139.8)
 
-rdamp = device("rppd", w="4u", l="3.28u")
-rdamp_x, rdamp_y = TRUNK[0] - 7.0, 140.5
+# Rdamp between the c2 trunk and vrf
+rdamp = device("rppd", w="4u", l="4u")
+rdamp_x, rdamp_y = TRUNK[0] - 7.0, 139.8
 kit.place(top, rdamp, rdamp_x, rdamp_y)
 low, high = pads(rdamp)
 stack("Metal1", "TopMetal2", rdamp_x, 136.5, rdamp_x + 4.0, rdamp_y + low.top)
 stack("Metal1", "TopMetal2", rdamp_x, rdamp_y + high.bottom, rdamp_x + 4.0, 146.5)
 box("TopMetal2", rdamp_x, rdamp_y + high.bottom, TRUNK[0], 146.5)
 
+# Rsup under the vdd pin, left of the rsil array
+RSUP_X = (-12.0, -2.0)
+rsup = device("rsil", w="10u", l="5.86u")
+rsup_y = 139.0
+kit.place(top, rsup, RSUP_X[0], rsup_y)
+rsup_low, rsup_high = pads(rsup)
+stack("Metal1", "TopMetal2", RSUP_X[0], VRF[1] - 8.0, RSUP_X[1], rsup_y + rsup_low.top)
+stack("Metal1", "TopMetal2", RSUP_X[0], rsup_y + rsup_high.bottom, RSUP_X[1], TOP)
+
+# damped decoupling units in two rows left of Rsup
+# Each Rdd sits in the gap between the rows, under a TopMetal1 vss band that crosses the
+# rsil array to the rail. The lower unit gets vrf through a TopMetal2 feed over the upper one.
+DD = 67.0
+ROW_GAP = (68.2, 82.8)
+VSS_TM1 = (69.5, 81.5)
+dd_cap = device("cmim", w=kit.um(DD), l=kit.um(DD))
+dd_res = device("rsil", w="4u", l="5.57u")
+res_low, res_high = pads(dd_res)
+upper = [(-81.6, ROW_GAP[1] + 0.6), (-152.8, ROW_GAP[1] + 0.6)]
+lower = (-81.6, 0.6)
+feed = (lower[0] + DD / 2 - 10.0, lower[0] + DD / 2 + 10.0)
+for x, y in upper:
+    kit.place(top, dd_cap, x, y)
+    rx, ry = x + DD - 8.0, 74.5
+    kit.place(top, dd_res, rx, ry)
+    stack("Metal1", "Metal5", rx, ry + res_high.bottom, rx + 4.0, ROW_GAP[1] + 0.4)
+    stack("Metal1", "TopMetal1", rx, VSS_TM1[0] + 0.5, rx + 4.0, ry + res_low.top)
+
+x, y = lower
+kit.place(top, dd_cap, x, y)
+rx, ry = x + DD - 16.0, 72.0
+kit.place(top, dd_res, rx, ry)
+stack("Metal1", "Metal5", rx, ROW_GAP[0] - 0.4, rx + 4.0, ry + res_low.top)
+stack("Metal1", "TopMetal1", rx, ry + res_high.bottom, rx + 4.0, VSS_TM1[1] - 0.5)
+box("TopMetal2", feed[0], y + 4.4, feed[1], VRF[0])
+plate_cuts(dd_cap, x, y, feed[0], y, feed[1], y + DD)
+
+box("TopMetal1", upper[1][0] + DD - 8.5, VSS_TM1[0], RAIL[1] + 0.4, VSS_TM1[1])
+stack("Metal1", "TopMetal1", 25.5, VSS_TM1[0], RAIL[1] + 0.4, VSS_TM1[1])
+
+# vrf strap from the units over Cdec to Rdamp, vrf pin above Cdec's middle
+# TopMetal2 stays under 30 um wide here, so it needs no slits (Slt.c).
+box("TopMetal2", upper[1][0], VRF[0], rdamp_x + 4.0, VRF[1])
+for x, y in upper:
+    plate_cuts(dd_cap, x, y, x, VRF[0], x + DD, VRF[1])
+plate_cuts(cdec, cdec_x, cdec_y, cdec_x, VRF[0], cdec_x + 58.0, VRF[1])
+VRF_TM2 = (cdec_x + 24.0, cdec_x + 34.0)
+box("TopMetal2", VRF_TM2[0], VRF[1], VRF_TM2[1], TOP)
+
+# Cout at the c2 pin
+COUT = 14.0
 cout_x, cout_y = TRUNK[1] + 5.0, 133.0
-kit.place(top, device("cmim", w="15u", l="15u"), cout_x, cout_y)
-box("TopMetal2", TRUNK[1], cout_y + 0.5, cout_x + 14.425, cout_y + 14.5)
-cuts("TopVia2", cout_x + 0.825, cout_y + 1.0, cout_x + 13.925, cout_y + 14.0)
+kit.place(top, device("cmim", w=kit.um(COUT), l=kit.um(COUT)), cout_x, cout_y)
+box("TopMetal2", TRUNK[1], cout_y + 0.5, cout_x + COUT - 0.575, cout_y + COUT - 0.5)
+cuts("TopVia2", cout_x + 0.825, cout_y + 1.0, cout_x + COUT - 1.075, cout_y + COUT - 1.0)
 OUT_TM2 = (cout_x + 18.0, cout_x + 22.0)
-box("Metal5", cout_x + 15.0, cout_y + 4.0, OUT_TM2[1], cout_y + 11.0)
+box("Metal5", cout_x + COUT, cout_y + 4.0, OUT_TM2[1], cout_y + 11.0)
 stack("Metal5", "TopMetal2", OUT_TM2[0], cout_y + 4.0, OUT_TM2[1], cout_y + 11.0)
 box("TopMetal2", OUT_TM2[0], cout_y + 4.0, OUT_TM2[1], TOP)
 
@@ -340,10 +399,11 @@ ports = [
     ("e1", "TopMetal2", xc, 1.0),
     ("c2", "TopMetal2", xc, TOP - 1.0),
     ("out", "TopMetal2", sum(OUT_TM2) / 2, TOP - 1.0),
-    ("vdd", "TopMetal2", sum(VDD_TM2) / 2, TOP - 1.0),
+    ("vdd", "TopMetal2", sum(RSUP_X) / 2, TOP - 1.0),
+    ("vrf", "TopMetal2", sum(VRF_TM2) / 2, TOP - 1.0),
     ("vb1", "Metal2", xs[1] + 1.0, T + 1.75),
-    ("vb2", "Metal4", 1.0, YQ2 - 7.8),
-    ("vc3", "Metal4", 1.0, YQ1 + 6.7),
+    ("vb2", "Metal4", LEFT + 1.0, YQ2 - 7.8),
+    ("vc3", "Metal4", LEFT + 1.0, YQ1 + 6.7),
     ("vss", "Metal1", sum(RAIL) / 2, YQ2),
 ]
 for name, metal, x, y in ports:
@@ -375,6 +435,7 @@ def lead(name, points, widths):
 
 
 c2_y, bus_w, trunk_w = sum(C2_BUS) / 2, C2_BUS[1] - C2_BUS[0], TRUNK[1] - TRUNK[0]
+vrf_x, vdd_x = sum(VRF_TM2) / 2, sum(RSUP_X) / 2
 e1_paths = [lead("e1 to " + q.name, [(xc, 0.0), (q.centre, YQ1)], [("TopMetal2", E1_PIN)]) for q in q1s]
 e1_mean = ("e1 mean",) + tuple(sum(path[k] for path in e1_paths) / len(e1_paths) for k in (1, 2, 3, 4))
 table = [
@@ -382,7 +443,10 @@ table = [
     lead("c2 to " + row2[0].name, [(xc, TOP), (xc, c2_y), (row2[0].centre, c2_y), (row2[0].centre, YQ2 + 2.7)],
          [("TopMetal2", trunk_w), ("TopMetal2", bus_w), ("TopMetal2", row2[0].right - row2[0].left)]),
     lead("in to Cin", [(sum(IN_TM2) / 2, 0.0), (sum(IN_TM2) / 2, cin_y + 5.0)], [("TopMetal2", IN_TM2[1] - IN_TM2[0])]),
-    lead("out to Cout", [(sum(OUT_TM2) / 2, TOP), (sum(OUT_TM2) / 2, cout_y + 7.5)], [("TopMetal2", OUT_TM2[1] - OUT_TM2[0])]),
+    lead("out to Cout", [(sum(OUT_TM2) / 2, TOP), (sum(OUT_TM2) / 2, cout_y + COUT / 2)], [("TopMetal2", OUT_TM2[1] - OUT_TM2[0])]),
+    lead("vrf to Cdec", [(vrf_x, TOP), (vrf_x, VRF[1]), (vrf_x, sum(VRF) / 2)],
+         [("TopMetal2", VRF_TM2[1] - VRF_TM2[0]), ("TopMetal2", VRF[1] - VRF[0])]),
+    lead("vdd to Rsup", [(vdd_x, TOP), (vdd_x, rsup_y + rsup_high.center().y)], [("TopMetal2", RSUP_X[1] - RSUP_X[0])]),
 ] + [lead(name + " base", route, widths) for name, route, widths in q2_leads]
 
 print("%-14s %9s %9s %9s %9s" % ("lead", "l (um)", "w (um)", "L (pH)", "R (ohm)"))

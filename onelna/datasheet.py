@@ -1,4 +1,4 @@
-"""Tables and curves of the datasheet, from one sign-off run on the extracted view and one on the schematic."""
+"""Tables and curves of the datasheet, from sign-off runs on the extracted view and the schematic and a lead sweep."""
 
 import argparse
 import json
@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from onelna import bounds_text, plots
+from onelna import bounds_text, plots, supplyground
 from onelna.crossings import CrossingError, load_tables
 from onelna.runs import (ROOT, RunError, bench_folder, cell_views, missed_rows, printed_figures, read_values,
                          recorded_command, run_signoff)
@@ -136,11 +136,12 @@ def views(work=WORK, config=CONFIG, corners=CORNERS, signoff="signoff"):
 
 
 def nominal(values, row, corners, optional=False):
-    """{corner: value} of ROW at CORNERS, mismatch samples left out.
+    """{corner: value} of ROW at CORNERS, mismatch samples and swept leads left out.
 
     A missing corner raises, unless OPTIONAL, where only the corners found are returned.
     """
-    found = {value.corner: value.value for value in values if value.row == row and value.sample is None}
+    found = {value.corner: value.value for value in values
+             if value.row == row and value.sample is None and not value.conditions}
     missing = [corner for corner in corners if corner not in found]
     if missing and not optional:
         raise DatasheetError(f"row {row} has no figure at {', '.join(missing)}")
@@ -157,7 +158,8 @@ def spread(by_corner):
 
 def sample_spread(values, row):
     """(count, least, mean, greatest) over the mismatch samples of ROW."""
-    figures = [value.value for value in values if value.row == row and value.sample is not None]
+    figures = [value.value for value in values
+               if value.row == row and value.sample is not None and not value.conditions]
     if not figures:
         raise DatasheetError(f"row {row} has no mismatch samples")
     return len(figures), min(figures), statistics.fmean(figures), max(figures)
@@ -331,17 +333,17 @@ def draw_curves(run, corners, folder):
     return names
 
 
-def view_text(view):
-    if view.key == "extracted":
+def view_text(key):
+    if key == "extracted":
         return "lna_core and lna_bias extracted (capacitance only), coils as lumped models"
     return "lna_core and lna_bias as schematics, coils as lumped models"
 
 
-def document(runs, specs, corners, compression_present):
+def document(runs, specs, corners, compression_present, leads):
     label = {run.view.key: letter for letter, run in zip("AB", runs)}
     text = [FIRST_LINE, "# onelna figures", ""]
     text += [
-        "Every figure below comes from one of two runs, made from the project's root by `make datasheet`.",
+        "Every figure below comes from one of three runs, made from the project's root by `make datasheet`.",
         "The coils, pads, supply feed and 50 ohm ports are those of the benches. In each table, typ is the",
         "tt figure, min and max are taken over the corners listed, and the last column is signoff's",
         "judgement in that run.",
@@ -350,7 +352,9 @@ def document(runs, specs, corners, compression_present):
         "|---|---|---|---|",
     ]
     for run in runs:
-        text.append(f"| {label[run.view.key]} | {view_text(run.view)} | `{run.command}` | {run.outcome} |")
+        text.append(f"| {label[run.view.key]} | {view_text(run.view.key)} | `{run.command}` | {run.outcome} |")
+    leads_view = "schematic" if leads.sweep.schematic else "extracted"
+    text.append(f"| C | {view_text(leads_view)}, supply and ground leads swept | `{leads.command}` | {leads.outcome} |")
 
     for run in runs:
         letter = label[run.view.key]
@@ -373,11 +377,14 @@ def document(runs, specs, corners, compression_present):
                 "a corner it is not bound at.",
             ]
 
+    text += [""]
+    text += supplyground.section(leads, "C")
+
     extracted = next(run for run in runs if run.view.key == "extracted")
     letter = label["extracted"]
     text += ["", "## Curves", ""]
     for name, _, caption in CURVES:
-        text += [f"![{name}]({name})", "", f"{caption}. Run {letter}, {view_text(extracted.view)}, "
+        text += [f"![{name}]({name})", "", f"{caption}. Run {letter}, {view_text(extracted.view.key)}, "
                  f"at {', '.join(corners)}.", ""]
     if compression_present:
         text += [f"![compression]({COMPRESSION})", "",
@@ -394,6 +401,7 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--reuse", action="store_true", help="regenerate from the last runs")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command, split as a shell would")
+    parser.add_argument("-j", "--jobs", type=int, default=0, help="cores for the lead sweep (default: all)")
     args = parser.parse_args(argv)
 
     corners = CORNERS
@@ -401,14 +409,19 @@ def main(argv=None):
     try:
         specs = load_specs(args.config)
         selected = views(args.work, args.config, corners, args.signoff)
+        sweep = supplyground.Sweep(corners=corners, jobs=args.jobs, out=f"{args.work}/supplyground",
+                                   config=args.config, signoff=args.signoff)
         if not args.reuse:
-            for view in selected:
-                print(f"running {shlex.join(view.command)}", flush=True)
-                run_signoff(list(view.command), view.run, echo=sys.stdout)
+            commands = [(list(view.command), view.run) for view in selected]
+            commands.append((sweep.command(), sweep.out))
+            for command, out in commands:
+                print(f"running {shlex.join(command)}", flush=True)
+                run_signoff(command, out, echo=sys.stdout)
         runs = [read_run(view, corners) for view in selected]
+        leads = supplyground.read_sweep(sweep)
         draw_curves(runs[0], corners, output.parent)
-        text = document(runs, specs, corners, (output.parent / COMPRESSION).exists())
-    except (DatasheetError, RunError) as error:
+        text = document(runs, specs, corners, (output.parent / COMPRESSION).exists(), leads)
+    except (DatasheetError, RunError, supplyground.SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     output.write_text(text)

@@ -225,7 +225,7 @@ def measure_knee(knee, share=KNEE_SHARE):
     Q2's collector junction, once forward, pulls e2 down with c2, so the current falls only
     when Q1 runs out of Vce as well.
     """
-    collector = np.real(knee["v(vdd)"])
+    collector = np.real(knee["v(c2)"])
     current = -np.real(knee["i(vcollector)"])
     order = np.argsort(collector)
     collector, current = collector[order], current[order]
@@ -289,7 +289,7 @@ def core_alone(sim, level, temperature):
     idle = sim.raw("core_idle.raw", ["v(xcore.b1)", "i(vbase)", "i(vemitter)"], "operating point")
     step = sim.raw("core_step.raw", ["v(xcore.b1)", "i(vbase)", "i(vemitter)"], "operating point")
     gm = sim.raw("core_gm.raw", ["frequency", "v(xcore.b1)", "i(vcollector)"], "ac")
-    knee = sim.raw("core_knee.raw", ["v(vdd)", "i(vcollector)"], "dc")
+    knee = sim.raw("core_knee.raw", ["v(c2)", "i(vcollector)"], "dc")
 
     drift = abs(float(single(idle, "v(xcore.b1)").real) - level["v(xcore.b1)"])
     if drift > 1e-3:

@@ -5,7 +5,7 @@ import math
 import re
 import shlex
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,15 +25,26 @@ class Value:
     value: float
     unit: str
     netlist: str
+    conditions: dict = field(default_factory=dict, hash=False)
 
 
 def parse_where(text):
-    """('tt', None) from 'tt', ('tt', 11) from 'tt sample 11'."""
-    match = re.fullmatch(r"(\w+)(?: sample (\d+))?", text.strip())
+    """Corner, mismatch sample and swept parameters of a 'where' entry.
+
+    'tt' gives ('tt', None, {}), 'tt sample 11' gives ('tt', 11, {}) and
+    'tt lgnd=1p lsup=0.1n sample 2' gives ('tt', 2, {'lgnd': '1p', 'lsup': '0.1n'}).
+    """
+    match = re.fullmatch(r"(\w+)((?: [A-Za-z_]\w*=[^\s=]+)*)(?: sample (\d+))?", text.strip())
     if not match:
         raise RunError(f"cannot read the corner '{text}'")
-    sample = match.group(2)
-    return match.group(1), int(sample) if sample is not None else None
+    conditions = {}
+    for word in match.group(2).split():
+        name, value = word.split("=")
+        if name in conditions:
+            raise RunError(f"'{text}' sets {name} twice")
+        conditions[name] = value
+    sample = match.group(3)
+    return match.group(1), int(sample) if sample is not None else None, conditions
 
 
 def read_values(path):
@@ -55,16 +66,17 @@ def read_values(path):
             raise RunError(f"{path} line {line}: cannot read {','.join(fields)!r}")
         row, where, number, unit, netlist = fields
         try:
-            corner, sample = parse_where(where)
+            corner, sample, conditions = parse_where(where)
             value = float(number)
         except (RunError, ValueError):
             raise RunError(f"{path} line {line}: cannot read {','.join(fields)!r}") from None
         if not math.isfinite(value):
             raise RunError(f"{path} line {line}: {row} is {value}")
-        if (row, corner, sample) in seen:
+        key = (row, corner, sample, tuple(sorted(conditions.items())))
+        if key in seen:
             raise RunError(f"{path} line {line}: {row} at {where} appears twice")
-        seen.add((row, corner, sample))
-        values.append(Value(row, corner, sample, value, unit, netlist))
+        seen.add(key)
+        values.append(Value(row, corner, sample, value, unit, netlist, conditions))
     if not values:
         raise RunError(f"{path}: no figures")
     return values

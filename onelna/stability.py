@@ -1,4 +1,4 @@
-"""Rollett K and B1 of a two-port from its complex S-parameters."""
+"""Rollett K, B1 and the |S21| peak of a two-port from its complex S-parameters."""
 
 import argparse
 
@@ -7,6 +7,8 @@ import skrf
 
 from onelna import MeasurementError, figure, resolve, run_cli
 from onelna.rawfile import vectors
+
+F0 = 6.985e9
 
 
 def network(frequency, s, z0=50.0):
@@ -71,6 +73,36 @@ def stability(frequency, s):
     return {"k_min": float(k[worst]), "b1_min": float(np.min(b)), "k_min_freq_hz": float(net.f[worst])}
 
 
+def peak_excess(frequency, s21, f0=F0):
+    """Return the largest |S21| less |S21| at F0 (dB), its frequency and |S21| at F0 (dB).
+
+    |S21| at F0 is interpolated linearly in dB against log frequency between the
+    two points either side, which is exact when F0 is a point of the sweep.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(s21, dtype=complex))
+    if magnitude.shape != frequency.shape or frequency.size < 2:
+        raise MeasurementError(f"need two or more S21 points, one a frequency, got {magnitude.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise MeasurementError("S21 or frequencies hold NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must be positive and rising")
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise MeasurementError(f"f0 = {f0:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+
+    upper = int(np.clip(np.searchsorted(frequency, f0), 1, frequency.size - 1))
+    around = slice(upper - 1, upper + 1)
+    if np.any(magnitude[around] == 0):
+        raise MeasurementError(f"|S21| is zero next to f0 = {f0:g} Hz")
+    s21_f0_db = float(np.interp(np.log(f0), np.log(frequency[around]), 20.0 * np.log10(magnitude[around])))
+
+    # Rounding in the interpolation can put the excess an ulp below zero
+    # when the peak is a neighbour of f0, so it is clamped.
+    peak = int(np.argmax(magnitude))
+    excess = max(0.0, 20.0 * np.log10(magnitude[peak]) - s21_f0_db)
+    return excess, float(frequency[peak]), s21_f0_db
+
+
 def read_s(path):
     data = vectors(path, ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
     frequency = np.real(data["frequency"])
@@ -85,13 +117,16 @@ def read_s(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onelna.stability")
     parser.add_argument("raw", help="raw file of an .sp analysis (S_1_1 ... S_2_2)")
+    parser.add_argument("--f0", type=float, default=F0, help="band centre for peak_excess_db, Hz")
     args = parser.parse_args(argv)
 
     frequency, s = read_s(resolve(args.raw))
     if frequency.size < 2:
         raise MeasurementError("a stability sweep needs more than one frequency")
     result = stability(frequency, s)
-    return [figure(name, result[name]) for name in ("k_min", "b1_min", "k_min_freq_hz")]
+    result["peak_excess_db"], result["peak_freq_hz"], _ = peak_excess(frequency, s[:, 1, 0], args.f0)
+    names = ("k_min", "b1_min", "k_min_freq_hz", "peak_excess_db", "peak_freq_hz")
+    return [figure(name, result[name]) for name in names]
 
 
 if __name__ == "__main__":

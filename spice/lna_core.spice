@@ -1,5 +1,5 @@
 * lna_core: npn13G2 cascode with its scaled replica
-.subckt lna_core in e1 c2 out vb1 vb2 vc3 vdd vss
+.subckt lna_core in e1 c2 out vb1 vb2 vc3 vdd vrf vss
 
 * input: dc block, base feed, Cex
 xcin in b1 cap_cmim w=36u l=36u
@@ -36,11 +36,29 @@ xrb2c vb2 b2c vss rsil w=2u l=7.32u
 xcb2c b2c vss cap_cmim w=20.8u l=20.8u
 
 * output
-* Rdamp across Lc brings the collector's own resistance down to R'L (about
-* 150 ohm), so that rfout looks like 50 ohm
-xrdamp vdd c2 vss rppd w=4u l=3.28u
-xcout c2 out cap_cmim w=15u l=15u
-xcdec vdd vss cap_cmim w=58u l=58u
+* Rdamp across Lc brings the collector's own resistance down to about 190
+* ohm, a little above the 165 ohm that Cout matches to 50 ohm, which buys
+* 0.5 dB of gain at ss_hot for S22 still under -15 dB.
+* Rdamp and Lc return to vrf, the output network's local RF ground.
+xrdamp vrf c2 vss rppd w=4u l=4u
+xcout c2 out cap_cmim w=14u l=14u
+
+* local RF ground
+* Rsup (5 ohm) parts vrf from the vdd pin, so that whatever lead feeds the
+* pin, vrf sees it only through 5 ohm: 28 mV of Q2's headroom at 5.5 mA.
+* Cdec (5 pF) keeps vrf low above the band. The three damped units (6.7 pF
+* in series with 12 ohm each: 20 pF and 4 ohm) take vrf's impedance below
+* the band, where Cdec alone would ring with the lead, to about 4 to 12 ohm,
+* resistive, for supply leads of 1 pH to 2 nH. Units of 67 um stay within the
+* MIM area rule.
+xrsup vdd vrf vss rsil w=10u l=5.86u
+xcdec vrf vss cap_cmim w=58u l=58u
+xcdd1 vrf d1 cap_cmim w=67u l=67u
+xrdd1 d1 vss vss rsil w=4u l=5.57u
+xcdd2 vrf d2 cap_cmim w=67u l=67u
+xrdd2 d2 vss vss rsil w=4u l=5.57u
+xcdd3 vrf d3 cap_cmim w=67u l=67u
+xrdd3 d3 vss vss rsil w=4u l=5.57u
 
 * replica, 1/15 of Q1
 * Rrep is 15 series units of Rfeed's own size, so the ratio is a unit count

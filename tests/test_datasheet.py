@@ -4,10 +4,12 @@ import sys
 import numpy as np
 import pytest
 
-from onelna import datasheet, runs
+from onelna import datasheet, runs, supplyground
 from onelna.datasheet import CORNERS, DatasheetError, Spec
 from onelna.runs import RunError
+from onelna.supplyground import Point
 from support import CASES, write, write_sp, write_tran
+from test_supplyground import write_sweep
 
 HEADER = "row,where,value,unit,netlist\n"
 CELLS = """* The cells of bench BENCH
@@ -49,6 +51,15 @@ def test_samples_stay_out_of_the_corner_figures():
 def test_missing_corner_fails():
     with pytest.raises(DatasheetError, match="row power has no figure at ss_cold, ss_hot"):
         datasheet.nominal(case_values(), "power", ("tt", "ss_cold", "ss_hot"))
+
+
+def test_swept_rows_stay_out_of_the_corner_figures(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "s21,tt,14,dB,configured\ns21,tt lsup=2n,9,dB,configured\n"
+                    "s21_mismatch,tt sample 1,13,dB,configured\ns21_mismatch,tt lsup=2n sample 1,8,dB,configured\n")
+    values = runs.read_values(path)
+    assert datasheet.nominal(values, "s21", ("tt",)) == {"tt": 14.0}
+    assert datasheet.sample_spread(values, "s21_mismatch") == (1, 13.0, 13.0, 13.0)
 
 
 def test_absent_optional_row_is_not_run():
@@ -189,6 +200,8 @@ def made(tmp_path):
     extracted, schematic = datasheet.views(str(tmp_path / "work"))
     make_run(tmp_path / "work" / "extracted", extracted, specs)
     make_run(tmp_path / "work" / "schematic", schematic, specs, offset=0.5)
+    write_sweep(supplyground.Sweep(out=str(tmp_path / "work" / "supplyground"), jobs=8),
+                Point("ss_hot", "0.1n", "100p"), s21_fail=Point("ss_hot", "3n", "1p"))
     return tmp_path
 
 
@@ -216,6 +229,17 @@ def test_document_from_both_runs(made):
     assert "| supply power, idle | mW | <= 13 mW at tt | 11.5 | 11.5 | 11.54 |" in text
     assert "| gain, -19 dBm tone | dB | none | 14.4 | 14.4 | 14.4 |" in text
     assert "not yet generated" in text
+    # the lead sweep, extracted, after both views and ahead of the curves
+    assert ("| C | lna_core and lna_bias extracted (capacitance only), coils as lumped models, supply and ground "
+            "leads swept | `signoff sim signoff/onelna.toml sp stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot "
+            "--samples 0 --at lsup=1p,0.1n,0.2n,0.3n,0.5n,1n,2n,3n,5n --at lgnd=1p,20p,50p,100p -j 8 --out ") in text
+    assert "| exit 1, missed: s21 |" in text
+    assert text.index("## Schematic view") < text.index("## Supply and ground") < text.index("## Curves")
+    assert "with lna_core and lna_bias extracted (capacitance only)" in text
+    assert ("| S21 at 6.985 GHz | >= 11 dB | 9 dB | ss_hot, lsup 3 nH, lgnd 1 pH | 2 nH (3 nH fails) | "
+            "none (1 pH fails) |") in text
+    assert "| S11, worst in band | <= -8 dB | -13.82 dB | ff_hot, lsup 5 nH, lgnd 100 pH | every swept value |" in text
+    assert "K is smallest at ss_hot with lsup 0.1 nH and lgnd 100 pH, where it falls to 1.5 at 3.25 GHz." in text
     for name, _, _ in datasheet.CURVES:
         png = (output.parent / name).read_bytes()
         assert png.startswith(b"\x89PNG") and len(png) < 150_000
@@ -257,6 +281,15 @@ def test_unparsed_line_fails(made, capsys):
     status, _ = generate(made)
     assert status == 2
     assert "cannot read 's21,tt,14.0'" in capsys.readouterr().err
+
+
+def test_missing_lead_pair_fails(made, capsys):
+    values = made / "work" / "supplyground" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("s22,ff_cold lgnd=20p lsup=0.5n,")))
+    status, output = generate(made)
+    assert status == 2 and not output.exists()
+    assert "row s22 has no figure at ff_cold, lsup 0.5 nH, lgnd 20 pH" in capsys.readouterr().err
 
 
 def test_wrong_view_fails(made, capsys):

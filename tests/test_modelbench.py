@@ -48,7 +48,7 @@ def test_top_is_the_top_cell_laid_out_flat():
     assert not any("vss" in line for line in words)
     bias = [line for line in words if line[0] == "xbias"]
     assert bias == [["xbias", "vdd", "0", "pd", "vb1", "vb2", "vc3", "lna_bias_plain"]]
-    assert ["xcore", "in", "e1", "c2", "rfout", "vb1", "vb2", "vc3", "vdd", "0", "lna_core"] in words
+    assert ["xcore", "in", "e1", "c2", "rfout", "vb1", "vb2", "vc3", "vdd", "vrf", "0", "lna_core"] in words
 
 
 def test_top_needs_one_bias_instance(tmp_path):
@@ -149,7 +149,7 @@ def test_series_resistance_known_answer(tmp_path):
 
 
 def knee_sweep(path, collector, current):
-    vectors = [("v(vdd)", "voltage", np.asarray(collector)), ("i(vcollector)", "current", -np.asarray(current))]
+    vectors = [("v(c2)", "voltage", np.asarray(collector)), ("i(vcollector)", "current", -np.asarray(current))]
     return write(path, [("DC transfer characteristic", vectors)])
 
 
@@ -157,14 +157,14 @@ def test_knee_known_answer(tmp_path):
     collector = np.arange(1.8, 0.3, -0.005)
     current = 5.5e-3 * np.clip((collector - 0.6) / 0.2, 0, 1)
     knee_sweep(tmp_path / "knee.raw", collector, current)
-    data = modelbench.Simulator(tmp_path, "", "").raw("knee.raw", ["v(vdd)", "i(vcollector)"], "dc")
+    data = modelbench.Simulator(tmp_path, "", "").raw("knee.raw", ["v(c2)", "i(vcollector)"], "dc")
     assert modelbench.measure_knee(data) == pytest.approx(0.78, abs=1e-9)
 
 
 def test_knee_that_never_falls(tmp_path):
     collector = np.arange(1.8, 0.3, -0.005)
     knee_sweep(tmp_path / "knee.raw", collector, np.full(collector.size, 5.5e-3))
-    data = modelbench.Simulator(tmp_path, "", "").raw("knee.raw", ["v(vdd)", "i(vcollector)"], "dc")
+    data = modelbench.Simulator(tmp_path, "", "").raw("knee.raw", ["v(c2)", "i(vcollector)"], "dc")
     with pytest.raises(BenchError):
         modelbench.measure_knee(data)
 

@@ -132,13 +132,91 @@ def test_worst_in_both_orders(order):
 def test_cli(tmp_path, cli):
     frequency = np.geomspace(10e6, 160e6, 7)
     write_sp(tmp_path / "stab.raw", frequency, reflect_s(frequency))
-    run = cli("stability", "stab.raw", signoff_dir=tmp_path)
+    run = cli("stability", "stab.raw", "--f0", "40e6", signoff_dir=tmp_path)
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
-    assert set(printed) == {"k_min", "b1_min", "k_min_freq_hz"}
+    assert set(printed) == {"k_min", "b1_min", "k_min_freq_hz", "peak_excess_db", "peak_freq_hz"}
     assert printed["k_min"] == pytest.approx(reflect_k(frequency)[0], abs=1e-10)
     assert printed["k_min"] > 1
     assert printed["k_min_freq_hz"] == pytest.approx(10e6)
+
+
+# Series R-L-C between the ports: S21 = 2 Z0 / (2 Z0 + Z), largest at resonance.
+SERIES_R, SERIES_L = 10.0, 5e-9
+RESONANCE = 3e9
+SERIES_C = 1 / ((2 * np.pi * RESONANCE) ** 2 * SERIES_L)
+
+
+def series_s(frequency):
+    omega = 2 * np.pi * frequency
+    y = 1 / (SERIES_R + 1j * omega * SERIES_L + 1 / (1j * omega * SERIES_C))
+    return s_from_y(np.array([[[yk, -yk], [-yk, yk]] for yk in y]))
+
+
+def series_s21(frequency):
+    omega = 2 * np.pi * frequency
+    return 100 / (100 + SERIES_R + 1j * (omega * SERIES_L - 1 / (omega * SERIES_C)))
+
+
+def test_cli_peak_below_band(tmp_path, cli):
+    frequency = np.array([10e6, 1e9, 2e9, RESONANCE, 5e9, stability.F0, 10e9, 40.2e9])
+    write_sp(tmp_path / "stab.raw", frequency, series_s(frequency))
+    run = cli("stability", "stab.raw", signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    expected = 20 * np.log10(100 / 110 / abs(series_s21(stability.F0)))
+    assert expected > 3
+    assert printed["peak_excess_db"] == pytest.approx(expected, abs=1e-4)
+    assert printed["peak_freq_hz"] == pytest.approx(RESONANCE)
+
+
+def test_peak_at_band_centre_is_zero():
+    frequency = np.array([1e9, 3e9, stability.F0, 20e9])
+    s21 = np.array([0.1, 2.0, 5.0, 1.0])
+    excess, peak_frequency, at_f0 = stability.peak_excess(frequency, s21)
+    assert excess == 0.0 and peak_frequency == stability.F0
+    assert at_f0 == pytest.approx(20 * np.log10(5.0))
+
+
+def test_peak_outside_band():
+    # 4 at 3 GHz against 2 at the band centre is 6.02 dB, never 12.04 or -6.02
+    frequency = np.array([1e9, 3e9, stability.F0, 20e9])
+    s21 = np.array([0.1, 4.0j, -2.0, 1.0])
+    excess, peak_frequency, _ = stability.peak_excess(frequency, s21)
+    assert excess == pytest.approx(20 * np.log10(2.0), abs=1e-12)
+    assert peak_frequency == 3e9
+
+
+@pytest.mark.parametrize("order", [(3.0, 4.0), (4.0, 3.0)])
+def test_larger_of_two_peaks_in_both_orders(order):
+    frequency = np.array([1e9, 3e9, stability.F0, 15e9, 40e9])
+    s21 = np.array([0.1, order[0], 2.0, order[1], 0.5])
+    excess, peak_frequency, _ = stability.peak_excess(frequency, s21)
+    assert excess == pytest.approx(20 * np.log10(2.0), abs=1e-12)
+    assert peak_frequency == (3e9 if order[0] > order[1] else 15e9)
+
+
+def test_band_centre_between_points():
+    # 20 dB at 6 GHz and 14 dB at 8 GHz, read linearly in log frequency
+    frequency = np.array([1e9, 6e9, 8e9, 20e9])
+    s21 = np.array([0.5, 10.0, 10 ** (14 / 20), 1.0])
+    excess, _, at_f0 = stability.peak_excess(frequency, s21)
+    share = np.log(stability.F0 / 6e9) / np.log(8e9 / 6e9)
+    assert at_f0 == pytest.approx(20 - 6 * share, abs=1e-9)
+    assert excess == pytest.approx(6 * share, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, s21, message", [
+    ([1e9, 2e9, 3e9], [1.0, 2.0, 1.0], "outside the sweep"),
+    ([stability.F0], [1.0], "two or more"),
+    ([1e9, 10e9], [1.0, np.nan], "NaN"),
+    ([1e9, 10e9], [1.0, 0.0], "zero"),
+    ([10e9, 1e9], [1.0, 2.0], "rising"),
+    ([1e9, 5e9, 10e9], [1.0, 2.0], "two or more"),
+])
+def test_garbled_sweep_fails(frequency, s21, message):
+    with pytest.raises(MeasurementError, match=message):
+        stability.peak_excess(np.array(frequency), np.array(s21))
 
 
 def test_cli_fails_on_missing_vector(tmp_path, cli):

@@ -2,9 +2,9 @@ onelna model: lna_core alone at the operating point of the whole LNA
 
 @INCLUDES@
 
-* c2 and vdd on one source, so Rdamp carries no current
-xcore in e1 vdd out vb1 vb2 vc3 vdd 0 lna_core
-vcollector vdd 0 dc @V_C2@
+* c2, vrf and vdd on one source, so Rdamp and Rsup carry no current
+xcore in e1 c2 out vb1 vb2 vc3 c2 c2 0 lna_core
+vcollector c2 0 dc @V_C2@
 vbase vb1 0 dc @V_VB1@
 vcascode vb2 0 dc @V_VB2@
 vreplica vc3 0 dc @V_VC3@
@@ -36,6 +36,6 @@ write core_gm.raw v(xcore.b1) i(vcollector)
 * the cascode's saturation knee, c2 swept down at the idle emitter
 alter vemitter acmag = 0
 dc vcollector @V_C2@ @V_KNEE_STOP@ @V_KNEE_STEP@
-write core_knee.raw v(vdd) i(vcollector)
+write core_knee.raw v(c2) i(vcollector)
 .endc
 .end
