@@ -194,3 +194,47 @@ design and covered by the run or test named beside it.
      - minor
      - make installs requirements.txt once per checkout (make setup) before it builds anything.
      - make test and .ci/run on a fresh clone with an empty HOME
+
+Review with supply and ground leads
+-----------------------------------
+
+After every locked row was met on the extracted core, the benches' fixed surroundings were swept: the
+supply lead (0.5 nH and 0.1 ohm in every bench) and a ground lead shared by the block's vss and the
+board (ideal in every bench). The stab bench ran on the extracted view with the source returned to the
+board and the load to the block's vss. The findings held for the core as it stood then, and each is
+fixed in the design and covered by a row of signoff/onelna.toml, judged on the extracted view at the
+five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - Lc and Rdamp returned to vdd, whose only RF ground on chip was Cdec (5 pF). With a 0.1 nH
+       supply lead the two resonated at 7.1 GHz: S21 11.54 dB at tt and 7.85 dB at ss_hot, S22 -3.5 dB
+       at tt and -6.1 dB at ss_hot.
+     - blocker
+     - Lc and Rdamp return to vrf, a local RF ground inside lna_core: Rsup (5 ohm) from the vdd pin,
+       Cdec, and three damped MIM units (6.7 pF with 12 ohm each), drawn and extracted with the core.
+     - rows s21_supply and s22_supply (sp bench, lsup 1 pH, 0.1, 0.3, 1 and 2 nH)
+   * - R13
+     - A ground lead shared by the input loop and the undamped supply tank took K below 1 near 3 GHz:
+       0.51 at 20 pH, 0.09 at 50 pH, -0.09 at 100 pH (tt, ss_hot alike).
+     - blocker
+     - The same local ground. The sp, stab and noise benches take the ground lead lgnd as a parameter,
+       with the load and its pad on the block's vss.
+     - row k_ground (stab bench, lsup 0.1, 0.5 and 2 nH, each with lgnd 1, 20 and 50 pH)
+   * - R14
+     - With the benches' own 0.5 nH lead S21 peaked at 20.8 dB at 3.0 GHz (tt), 6.5 dB above the band,
+       and 0.2 to 2 nH moved the spike between 4.5 and 1.4 GHz. Without any lead the response peaked
+       at 5.6 to 6.5 GHz, below the band.
+     - major
+     - The damped local ground, and Lc (1.45 nH), Cout (14 um) and Rdamp (rppd 4 x 4 um) retuned so
+       that the gain peaks at 6.1 to 6.9 GHz.
+     - row peak_excess (stab bench, largest S21 from 10 MHz to 40 GHz less S21 at 6.985 GHz, lsup 1 pH,
+       0.3 and 2 nH)

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import itertools
 import math
 import re
 import shlex
@@ -62,6 +63,7 @@ class Row:
     maximum: float = None
     unit: str = ""
     corners: tuple = ()
+    at: tuple = ()
 
     @property
     def bench(self):
@@ -72,6 +74,14 @@ class Row:
         if self.corners:
             text += f" at {', '.join(self.corners)} only"
         return text
+
+    def conditions(self):
+        """The row's own lead settings as signoff writes them in a run's place, one text a point."""
+        if not self.at:
+            return [""]
+        names = [name for name, _ in self.at]
+        points = itertools.product(*(values for _, values in self.at))
+        return sorted(" ".join(f"{name}={value}" for name, value in sorted(zip(names, point))) for point in points)
 
     def judge(self, value):
         if self.corners:
@@ -116,8 +126,10 @@ def rows_for(tables, benches=BENCHES):
         for spec in table.get("spec", []):
             if spec.get("stretch") or spec.get("samples"):
                 continue
+            at = tuple((name, tuple(str(value) for value in (values if isinstance(values, list) else [values])))
+                       for name, values in sorted(spec.get("at", {}).items()))
             row = Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"),
-                      spec.get("unit", ""), tuple(spec.get("corners", ())))
+                      spec.get("unit", ""), tuple(spec.get("corners", ())), at)
             if row.bench in benches:
                 rows.append(row)
     if not rows:
@@ -130,7 +142,7 @@ def has_layout(tables):
 
 
 def read_values(path):
-    """{row: (value, netlist)} from a values.csv that signoff sim leaves in its out folder."""
+    """{row: {place: (value, netlist)}} from a values.csv that signoff sim leaves in its out folder."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -147,23 +159,37 @@ def read_values(path):
             raise CrossingError(f"{path} line {line}: {record['value']!r} is not a number") from None
         if not math.isfinite(value):
             raise CrossingError(f"{path} line {line}: {record['row']} is {value}")
-        if record["row"] in values:
-            raise CrossingError(f"{path}: row {record['row']} appears twice")
-        values[record["row"]] = (value, record["netlist"])
+        places = values.setdefault(record["row"], {})
+        if record["where"] in places:
+            raise CrossingError(f"{path}: row {record['row']} appears twice at {record['where']}")
+        places[record["where"]] = (value, record["netlist"])
     return values
 
 
+def own_settings(row, where):
+    """The settings of WHERE that belong to the row's own at, as Row.conditions writes them."""
+    names = {name for name, _ in row.at}
+    return " ".join(sorted(word for word in where.split()[1:] if word.split("=", 1)[0] in names))
+
+
 def judge(rows, values, view):
-    """Figures of one crossing as (row, value, status); a missing figure or a wrong view raises."""
+    """Figures of one crossing as (row, settings, value, status); a missing figure or a wrong view raises."""
     figures = []
     for row in rows:
-        if row.name not in values:
+        places = values.get(row.name)
+        if not places:
             raise CrossingError(f"row {row.name} ({row.figure}) has no figure")
-        value, netlist = values[row.name]
-        on_schematic = netlist == "schematic"
-        if on_schematic != (view == "schematic"):
-            raise CrossingError(f"row {row.name} was simulated on the {netlist}, not the {view} view")
-        figures.append((row, value, row.judge(value)))
+        found = {own_settings(row, where): place for where, place in places.items()}
+        if len(found) != len(places):
+            raise CrossingError(f"row {row.name} appears twice at one setting")
+        if sorted(found) != row.conditions():
+            raise CrossingError(f"row {row.name} has figures at {sorted(found)}, expected {row.conditions()}")
+        for settings in row.conditions():
+            value, netlist = found[settings]
+            on_schematic = netlist == "schematic"
+            if on_schematic != (view == "schematic"):
+                raise CrossingError(f"row {row.name} was simulated on the {netlist}, not the {view} view")
+            figures.append((row, settings, value, row.judge(value)))
     return figures
 
 
@@ -249,9 +275,10 @@ def section(view, outcomes, config):
         if outcome.error:
             lines.append(f"| {name} | | | | | not run: {outcome.error} |")
             continue
-        for row, value, status in outcome.figures:
+        for row, settings, value, status in outcome.figures:
             unit = f" {row.unit}" if row.unit else ""
-            lines.append(f"| {name} | {row.name} | {row.figure} | {value:.4g}{unit} | {row.limit_text()} | {status} |")
+            label = f"{row.name} ({settings})" if settings else row.name
+            lines.append(f"| {name} | {label} | {row.figure} | {value:.4g}{unit} | {row.limit_text()} | {status} |")
     return "\n".join(lines) + "\n"
 
 
@@ -262,7 +289,8 @@ supply and the fast one at the high supply. These runs cross them: each process 
 and the passives and HBT at one extreme with the MOS at the other, both at -40 and 85 C. The short
 benches (sp, noise, power, startup, loop) run at each crossing, and every row that reads one of their
 figures is judged against its limit. Stretch and mismatch rows are left out. A row bound to fewer
-corners (power, at tt) is printed as not bound. A run that crashes or leaves a figure out is listed
+corners (power, at tt) is printed as not bound. A row with leads of its own (s21_supply, s22_supply)
+is judged at each of them. A run that crashes or leaves a figure out is listed
 as not run, and `make crossings` then fails, as it does when a figure misses its limit.
 
 """
@@ -316,7 +344,7 @@ def main(argv=None):
     output.write_text(merge(previous, view, section(view, outcomes, args.config)))
 
     errors = [o for o in outcomes if o.error]
-    missed = [(o.crossing.name, row.name) for o in outcomes for row, _, status in o.figures if status == "missed"]
+    missed = [(o.crossing.name, row.name) for o in outcomes for row, _, _, status in o.figures if status == "missed"]
     for name, row in missed:
         print(f"missed: {row} at {name}")
     if errors:

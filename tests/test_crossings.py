@@ -29,7 +29,7 @@ def test_rows_of_the_short_benches_only():
 
 def test_known_answer_on_both_sides_of_min_and_max():
     values = crossings.read_values(CASES / "crossings_values.csv")
-    figures = {row.name: (value, status) for row, value, status in crossings.judge(case_rows(), values, "schematic")}
+    figures = {row.name: (value, status) for row, _, value, status in crossings.judge(case_rows(), values, "schematic")}
     assert figures == {
         "s21": (10.9, "missed"),
         "nf": (4.2, "missed"),
@@ -37,6 +37,34 @@ def test_known_answer_on_both_sides_of_min_and_max():
         "loop_pm": (45.2, "met"),
         "s22": (-8.5, "met"),
     }
+
+
+SUPPLY = Row("s21_supply", "sp.s21_db", minimum=11, at=(("lsup", ("1p", "2n")),))
+
+
+def supply_report(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(f"s21_supply,ff_hot {where},{value},dB,schematic\n" for where, value in lines))
+    return crossings.read_values(path)
+
+
+def test_row_with_leads_is_judged_at_each(tmp_path):
+    report = supply_report(tmp_path, [("lsup=2n temp=85.0 vdd=1.71", 10.5), ("lsup=1p temp=85.0 vdd=1.71", 12.5)])
+    figures = [(settings, value, status) for _, settings, value, status in crossings.judge([SUPPLY], report, "schematic")]
+    assert figures == [("lsup=1p", 12.5, "met"), ("lsup=2n", 10.5, "missed")]
+
+
+def test_row_with_a_lead_missing_fails(tmp_path):
+    report = supply_report(tmp_path, [("lsup=1p", 12.5)])
+    with pytest.raises(CrossingError, match="expected"):
+        crossings.judge([SUPPLY], report, "schematic")
+
+
+def test_row_without_leads_at_two_places_fails(tmp_path):
+    report = supply_report(tmp_path, [("lsup=1p", 12.5), ("lsup=2n", 12.0)])
+    plain = Row("s21_supply", "sp.s21_db", minimum=11)
+    with pytest.raises(CrossingError, match="twice"):
+        crossings.judge([plain], report, "schematic")
 
 
 def test_a_figure_on_its_limit_is_met():

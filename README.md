@@ -8,8 +8,9 @@ channel barely moves its operating point.
 ## Block diagram
 
 ```
-           vdd ──┬──────────────── Lc (Q 11.5) ──┬── c2 ── Cout ── rfout
-                 │                  Rdamp ───────┘   │
+   vdd ── Rsup ── vrf ──┬───────── Lc (Q 11.5) ──┬── c2 ── Cout ── rfout
+                        ├─ Cdec  vrf ── Rdamp ───┘   │
+                        └─ 3 x (Cdd + Rdd) to vss    │
  rfin ── Lb ── in ── Cin ── b1                       Q2 (base vb2, Rb2 + Cb2)
        (Q 12)                │ \                     │
                              │  Q1 ──────────────── e2
@@ -25,7 +26,7 @@ channel barely moves its operating point.
 | block | file | ports | contents |
 |---|---|---|---|
 | onelna | spice/onelna.spice | rfin rfout vdd vss pd | lna_core, lna_bias, the three coils, the estimated vb1 line between the cells |
-| lna_core | spice/lna_core.spice, layout/lna_core.py | in e1 c2 out vb1 vb2 vc3 vdd vss | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp, Cdec |
+| lna_core | spice/lna_core.spice, layout/lna_core.py | in e1 c2 out vb1 vb2 vc3 vdd vrf vss | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp, and the local RF ground vrf: Rsup, Cdec, three damped MIM units |
 | lna_bias | spice/lna_bias.spice, layout/lna_bias.py | vdd vss pd vb1 vb2 vc3 | OTA, tail bias, Rc, vref and vb2 dividers, Cc, power-down switches |
 | lna_coil | spice/lna_coil.spice | p n vss | lumped coil: DC resistance and an R-L ladder whose Q is the specified one at 6.985 GHz and rises above the band, turn capacitance at each end |
 
@@ -46,37 +47,46 @@ bench, whose parameters are measured on the same extracted cells at each corner 
 
 | row | figure | limit | worst | at | margin | view | run |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 6.985 GHz | >= 11 dB | 12.81 dB | ss_hot | 1.81 dB | extracted | A |
-| nf | NF over the band, from .noise | <= 4.0 dB | 2.64 dB | ss_hot | 1.36 dB | extracted | A |
-| s11 | S11 over the band | <= -8 dB | -11.14 dB | ss_hot | 3.14 dB | extracted | A |
+| s21 | S21 at 6.985 GHz | >= 11 dB | 13.30 dB | ss_hot | 2.30 dB | extracted | A |
+| nf | NF over the band, from .noise | <= 4.0 dB | 2.63 dB | ss_hot | 1.37 dB | extracted | A |
+| s11 | S11 over the band | <= -8 dB | -11.05 dB | ss_hot | 3.05 dB | extracted | A |
 | gain_m19 | gain change from -40 to -19 dBm input | <= 1 dB | 0.17 dB | ss_hot | 0.83 dB | extracted | A |
-| ip1db | iP1dB, from the model | >= -19 dBm | -9.19 dBm | ss_hot | 9.81 dB | model, extracted | A |
-| iip3 | IIP3, from the model | >= -10 dBm | -3.15 dBm | ss_cold | 6.85 dB | model, extracted | A |
+| ip1db | iP1dB, from the model | >= -19 dBm | -9.20 dBm | ss_hot | 9.80 dB | model, extracted | A |
+| iip3 | IIP3, from the model | >= -10 dBm | -3.14 dBm | ss_cold | 6.86 dB | model, extracted | A |
 | power | supply power at idle | <= 13 mW | 11.45 mW | tt | 1.55 mW | extracted | A |
-| main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.27 dB | tt | 3.27 dB | extracted | A |
-| main | transient gain, -40 dBm tone, loop live | >= 11 dB | 12.81 dB | ss_hot | 1.81 dB | extracted | A |
-| vce_hot | largest Vce at -19 dBm, hot corners | <= 1.6 V | 1.23 V | ff_hot | 0.37 V | extracted | A |
-| vce_cold | smallest Vce at -19 dBm, cold corners | >= 0.4 V | 0.62 V | ss_cold | 0.22 V | extracted | A |
-| stab_k | Rollett K, 10 MHz to 40 GHz | >= 1 | 4.72 | ss_hot | 3.72 | extracted | A |
-| stab_b1 | B1, 10 MHz to 40 GHz | >= 0 | 2.9e-7 | ff_cold | 2.9e-7 | extracted | A |
-| loop_pm | phase margin of the bias loop | >= 45 deg | 66.2 deg | ff_cold | 21.2 deg | extracted | A |
+| main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.84 dB | tt | 3.84 dB | extracted | A |
+| main | transient gain, -40 dBm tone, loop live | >= 11 dB | 13.29 dB | ss_hot | 2.29 dB | extracted | A |
+| vce_hot | largest Vce at -19 dBm, hot corners | <= 1.6 V | 1.26 V | ff_hot | 0.34 V | extracted | A |
+| vce_cold | smallest Vce at -19 dBm, cold corners | >= 0.4 V | 0.56 V | ff_cold | 0.16 V | extracted | A |
+| stab_k | Rollett K, 10 MHz to 40 GHz | >= 1 | 3.95 | ss_hot | 2.95 | extracted | A |
+| stab_b1 | B1, 10 MHz to 40 GHz | >= 0 | 6.0e-7 | ff_cold | 6.0e-7 | extracted | A |
+| loop_pm | phase margin of the bias loop | >= 45 deg | 65.5 deg | ff_cold | 20.5 deg | extracted | A |
 | startup | settling after supply ramp and pd falling | <= 10 us | 0.35 us | ss_hot | 9.65 us | extracted | A |
 | pd_off | supply current with pd high | <= 10 uA | 0.0034 uA | ff_hot | 10.0 uA | extracted | A |
 | model_agree | model against transistors at -19 dBm | <= 0.5 dB | 0.028 dB | ss_hot | 0.472 dB | model and extracted | A |
-| power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.24 mW | tt sample 11 | 0.76 mW | extracted | A |
-| s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 13.81 dB | tt sample 18 | 2.81 dB | extracted | A |
-| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -3.15 dBm | ss_cold | 3.85 dB | model, extracted | A |
-| nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.84 dB | tt | 1.16 dB | extracted | A |
-| vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.36 V | ff_cold | 0.24 V | extracted | A |
+| power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.22 mW | tt sample 5 | 0.78 mW | extracted | A |
+| s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 14.60 dB | tt sample 17 | 3.60 dB | extracted | A |
+| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -3.14 dBm | ss_cold | 3.86 dB | model, extracted | A |
+| nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.83 dB | tt | 1.17 dB | extracted | A |
+| vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.42 V | ff_cold | 0.18 V | extracted | A |
 
 Rows of the project's own configuration and of the drawn blocks' own configurations:
 
 | row | figure | limit | worst | at | margin | view | run |
 |---|---|---|---|---|---|---|---|
-| s22 | S22 over the band | <= -8 dB | -14.02 dB | ss_hot | 6.02 dB | extracted | A |
+| s22 | S22 over the band | <= -8 dB | -15.18 dB | ff_hot | 7.18 dB | extracted | A |
+| s21_supply | S21 at 6.985 GHz, supply lead 1 pH, 0.1, 0.3, 1 and 2 nH | >= 11 dB | 13.28 dB | ss_hot, 0.3 nH | 2.28 dB | extracted | A |
+| s22_supply | S22 over the band, supply lead 1 pH, 0.1, 0.3, 1 and 2 nH | <= -8 dB | -15.13 dB | ff_hot, 2 nH | 7.13 dB | extracted | A |
+| k_ground | Rollett K, 10 MHz to 40 GHz, supply lead 0.1, 0.5 and 2 nH, each with ground lead 1, 20 and 50 pH | >= 1 | 2.59 | ff_cold, 0.1 nH and 50 pH | 1.59 | extracted | A |
+| peak_excess | largest S21 from 10 MHz to 40 GHz less S21 at 6.985 GHz, supply lead 1 pH, 0.3 and 2 nH | <= 1 dB | 0.52 dB | ss_hot, 1 pH | 0.48 dB | extracted | A |
 | coil_loss | coil loss from 7.065 to 40 GHz against 1/f from 6.985 GHz | <= 1 | 0.998 | every corner | 0.002 | coil model | A |
-| s21 (onelna_core) | S21 with lna_core drawn, lna_bias as schematic | >= 11 dB | 12.80 dB | ss_hot | 1.80 dB | lna_core extracted | B |
+| s21 (onelna_core) | S21 with lna_core drawn, lna_bias as schematic | >= 11 dB | 13.29 dB | ss_hot | 2.29 dB | lna_core extracted | B |
 | loop_pm (onelna_bias) | phase margin with lna_bias drawn, lna_core as schematic | >= 45 deg | 66.6 deg | ff_cold | 21.6 deg | lna_bias extracted | C |
+
+Every bench feeds vdd through 0.5 nH and 0.1 ohm and ties the block's vss to the board through 1 pH,
+with the source returned to the board and the load to vss. The supply and ground rows move those two
+leads (lsup and lgnd, parameters of the sp, noise and stab decks), and the datasheet's tables sweep
+them further, to 5 nH and 100 pH.
 
 The runs are those that CI makes, here from the committed sources: A is `signoff run
 signoff/onelna.toml`, B is `signoff run signoff/onelna_core.toml` and C is `signoff run

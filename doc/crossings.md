@@ -6,7 +6,8 @@ supply and the fast one at the high supply. These runs cross them: each process 
 and the passives and HBT at one extreme with the MOS at the other, both at -40 and 85 C. The short
 benches (sp, noise, power, startup, loop) run at each crossing, and every row that reads one of their
 figures is judged against its limit. Stretch and mismatch rows are left out. A row bound to fewer
-corners (power, at tt) is printed as not bound. A run that crashes or leaves a figure out is listed
+corners (power, at tt) is printed as not bound. A row with leads of its own (s21_supply, s22_supply)
+is judged at each of them. A run that crashes or leaves a figure out is listed
 as not run, and `make crossings` then fails, as it does when a figure misses its limit.
 
 ## Schematic
@@ -25,54 +26,114 @@ run from the project's root.
 
 | crossing | row | figure | value | limit | status |
 |---|---|---|---|---|---|
-| ff_low_supply_hot | s21 | sp.s21_db | 14.61 dB | >= 11 dB | met |
-| ff_low_supply_hot | nf | noise.nf_db | 1.607 dB | <= 4 dB | met |
-| ff_low_supply_hot | s11 | sp.s11_db | -16.04 dB | <= -8 dB | met |
+| ff_low_supply_hot | s21 | sp.s21_db | 14.92 dB | >= 11 dB | met |
+| ff_low_supply_hot | nf | noise.nf_db | 1.589 dB | <= 4 dB | met |
+| ff_low_supply_hot | s11 | sp.s11_db | -15.92 dB | <= -8 dB | met |
 | ff_low_supply_hot | power | power.pdc_mw | 12.24 mW | <= 13 mW at tt only | not bound |
 | ff_low_supply_hot | loop_pm | loop.pm_deg | 77.26 deg | >= 45 deg | met |
-| ff_low_supply_hot | startup | startup.settle_us | 0.1474 us | <= 10 us | met |
+| ff_low_supply_hot | startup | startup.settle_us | 0.147 us | <= 10 us | met |
 | ff_low_supply_hot | pd_off | startup.ipd_ua | 0.003333 uA | <= 10 uA | met |
-| ff_low_supply_hot | s22 | sp.s22_db | -13.8 dB | <= -8 dB | met |
-| ss_high_supply_cold | s21 | sp.s21_db | 14.75 dB | >= 11 dB | met |
-| ss_high_supply_cold | nf | noise.nf_db | 1.459 dB | <= 4 dB | met |
-| ss_high_supply_cold | s11 | sp.s11_db | -19.54 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22 | sp.s22_db | -9.273 dB | <= -8 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=0.1n) | sp.s21_db | 15.07 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=0.3n) | sp.s21_db | 14.93 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=1n) | sp.s21_db | 14.93 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=1p) | sp.s21_db | 15.15 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=2n) | sp.s21_db | 14.94 dB | >= 11 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=0.1n) | sp.s22_db | -9.669 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=0.3n) | sp.s22_db | -9.399 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=1n) | sp.s22_db | -9.191 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=1p) | sp.s22_db | -9.507 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=2n) | sp.s22_db | -9.159 dB | <= -8 dB | met |
+| ss_high_supply_cold | s21 | sp.s21_db | 15.1 dB | >= 11 dB | met |
+| ss_high_supply_cold | nf | noise.nf_db | 1.45 dB | <= 4 dB | met |
+| ss_high_supply_cold | s11 | sp.s11_db | -19.35 dB | <= -8 dB | met |
 | ss_high_supply_cold | power | power.pdc_mw | 10.22 mW | <= 13 mW at tt only | not bound |
 | ss_high_supply_cold | loop_pm | loop.pm_deg | 72.66 deg | >= 45 deg | met |
 | ss_high_supply_cold | startup | startup.settle_us | 0.188 us | <= 10 us | met |
-| ss_high_supply_cold | pd_off | startup.ipd_ua | 0.0008362 uA | <= 10 uA | met |
-| ss_high_supply_cold | s22 | sp.s22_db | -19.3 dB | <= -8 dB | met |
-| ss_bcs_cold | s21 | sp.s21_db | 15.35 dB | >= 11 dB | met |
-| ss_bcs_cold | nf | noise.nf_db | 1.082 dB | <= 4 dB | met |
-| ss_bcs_cold | s11 | sp.s11_db | -15.25 dB | <= -8 dB | met |
+| ss_high_supply_cold | pd_off | startup.ipd_ua | 0.0008363 uA | <= 10 uA | met |
+| ss_high_supply_cold | s22 | sp.s22_db | -13.39 dB | <= -8 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=0.1n) | sp.s21_db | 15.17 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=0.3n) | sp.s21_db | 15.09 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=1n) | sp.s21_db | 15.11 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=1p) | sp.s21_db | 15.27 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=2n) | sp.s21_db | 15.12 dB | >= 11 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=0.1n) | sp.s22_db | -13.85 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=0.3n) | sp.s22_db | -13.57 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=1n) | sp.s22_db | -13.27 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=1p) | sp.s22_db | -13.39 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=2n) | sp.s22_db | -13.21 dB | <= -8 dB | met |
+| ss_bcs_cold | s21 | sp.s21_db | 15.79 dB | >= 11 dB | met |
+| ss_bcs_cold | nf | noise.nf_db | 1.069 dB | <= 4 dB | met |
+| ss_bcs_cold | s11 | sp.s11_db | -15.2 dB | <= -8 dB | met |
 | ss_bcs_cold | power | power.pdc_mw | 9.797 mW | <= 13 mW at tt only | not bound |
 | ss_bcs_cold | loop_pm | loop.pm_deg | 72.04 deg | >= 45 deg | met |
-| ss_bcs_cold | startup | startup.settle_us | 0.2259 us | <= 10 us | met |
-| ss_bcs_cold | pd_off | startup.ipd_ua | 0.0008316 uA | <= 10 uA | met |
-| ss_bcs_cold | s22 | sp.s22_db | -13.49 dB | <= -8 dB | met |
-| ss_bcs_hot | s21 | sp.s21_db | 14.66 dB | >= 11 dB | met |
-| ss_bcs_hot | nf | noise.nf_db | 1.603 dB | <= 4 dB | met |
-| ss_bcs_hot | s11 | sp.s11_db | -16.05 dB | <= -8 dB | met |
+| ss_bcs_cold | startup | startup.settle_us | 0.226 us | <= 10 us | met |
+| ss_bcs_cold | pd_off | startup.ipd_ua | 0.0008315 uA | <= 10 uA | met |
+| ss_bcs_cold | s22 | sp.s22_db | -9.113 dB | <= -8 dB | met |
+| ss_bcs_cold | s21_supply (lsup=0.1n) | sp.s21_db | 15.89 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=0.3n) | sp.s21_db | 15.8 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=1n) | sp.s21_db | 15.8 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=1p) | sp.s21_db | 15.99 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=2n) | sp.s21_db | 15.8 dB | >= 11 dB | met |
+| ss_bcs_cold | s22_supply (lsup=0.1n) | sp.s22_db | -9.44 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=0.3n) | sp.s22_db | -9.189 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=1n) | sp.s22_db | -9.064 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=1p) | sp.s22_db | -9.282 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=2n) | sp.s22_db | -9.043 dB | <= -8 dB | met |
+| ss_bcs_hot | s21 | sp.s21_db | 14.96 dB | >= 11 dB | met |
+| ss_bcs_hot | nf | noise.nf_db | 1.585 dB | <= 4 dB | met |
+| ss_bcs_hot | s11 | sp.s11_db | -15.93 dB | <= -8 dB | met |
 | ss_bcs_hot | power | power.pdc_mw | 12.33 mW | <= 13 mW at tt only | not bound |
 | ss_bcs_hot | loop_pm | loop.pm_deg | 79.47 deg | >= 45 deg | met |
-| ss_bcs_hot | startup | startup.settle_us | 0.1767 us | <= 10 us | met |
+| ss_bcs_hot | startup | startup.settle_us | 0.1766 us | <= 10 us | met |
 | ss_bcs_hot | pd_off | startup.ipd_ua | 0.001502 uA | <= 10 uA | met |
-| ss_bcs_hot | s22 | sp.s22_db | -13.8 dB | <= -8 dB | met |
-| ff_wcs_cold | s21 | sp.s21_db | 14.71 dB | >= 11 dB | met |
-| ff_wcs_cold | nf | noise.nf_db | 1.462 dB | <= 4 dB | met |
-| ff_wcs_cold | s11 | sp.s11_db | -19.36 dB | <= -8 dB | met |
+| ss_bcs_hot | s22 | sp.s22_db | -9.272 dB | <= -8 dB | met |
+| ss_bcs_hot | s21_supply (lsup=0.1n) | sp.s21_db | 15.11 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=0.3n) | sp.s21_db | 14.98 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=1n) | sp.s21_db | 14.97 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=1p) | sp.s21_db | 15.2 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=2n) | sp.s21_db | 14.98 dB | >= 11 dB | met |
+| ss_bcs_hot | s22_supply (lsup=0.1n) | sp.s22_db | -9.668 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=0.3n) | sp.s22_db | -9.397 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=1n) | sp.s22_db | -9.19 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=1p) | sp.s22_db | -9.506 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=2n) | sp.s22_db | -9.157 dB | <= -8 dB | met |
+| ff_wcs_cold | s21 | sp.s21_db | 15.06 dB | >= 11 dB | met |
+| ff_wcs_cold | nf | noise.nf_db | 1.453 dB | <= 4 dB | met |
+| ff_wcs_cold | s11 | sp.s11_db | -19.18 dB | <= -8 dB | met |
 | ff_wcs_cold | power | power.pdc_mw | 10.16 mW | <= 13 mW at tt only | not bound |
 | ff_wcs_cold | loop_pm | loop.pm_deg | 69.92 deg | >= 45 deg | met |
 | ff_wcs_cold | startup | startup.settle_us | 0.1569 us | <= 10 us | met |
-| ff_wcs_cold | pd_off | startup.ipd_ua | 0.0008198 uA | <= 10 uA | met |
-| ff_wcs_cold | s22 | sp.s22_db | -19.3 dB | <= -8 dB | met |
-| ff_wcs_hot | s21 | sp.s21_db | 13.85 dB | >= 11 dB | met |
-| ff_wcs_hot | nf | noise.nf_db | 2.182 dB | <= 4 dB | met |
-| ff_wcs_hot | s11 | sp.s11_db | -16.13 dB | <= -8 dB | met |
+| ff_wcs_cold | pd_off | startup.ipd_ua | 0.0008196 uA | <= 10 uA | met |
+| ff_wcs_cold | s22 | sp.s22_db | -13.39 dB | <= -8 dB | met |
+| ff_wcs_cold | s21_supply (lsup=0.1n) | sp.s21_db | 15.13 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=0.3n) | sp.s21_db | 15.05 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=1n) | sp.s21_db | 15.07 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=1p) | sp.s21_db | 15.23 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=2n) | sp.s21_db | 15.08 dB | >= 11 dB | met |
+| ff_wcs_cold | s22_supply (lsup=0.1n) | sp.s22_db | -13.85 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=0.3n) | sp.s22_db | -13.57 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=1n) | sp.s22_db | -13.27 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=1p) | sp.s22_db | -13.39 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=2n) | sp.s22_db | -13.21 dB | <= -8 dB | met |
+| ff_wcs_hot | s21 | sp.s21_db | 14.08 dB | >= 11 dB | met |
+| ff_wcs_hot | nf | noise.nf_db | 2.171 dB | <= 4 dB | met |
+| ff_wcs_hot | s11 | sp.s11_db | -15.99 dB | <= -8 dB | met |
 | ff_wcs_hot | power | power.pdc_mw | 12.66 mW | <= 13 mW at tt only | not bound |
 | ff_wcs_hot | loop_pm | loop.pm_deg | 80.23 deg | >= 45 deg | met |
 | ff_wcs_hot | startup | startup.settle_us | 0.2155 us | <= 10 us | met |
 | ff_wcs_hot | pd_off | startup.ipd_ua | 0.003435 uA | <= 10 uA | met |
-| ff_wcs_hot | s22 | sp.s22_db | -19.47 dB | <= -8 dB | met |
+| ff_wcs_hot | s22 | sp.s22_db | -13.7 dB | <= -8 dB | met |
+| ff_wcs_hot | s21_supply (lsup=0.1n) | sp.s21_db | 14.17 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=0.3n) | sp.s21_db | 14.07 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=1n) | sp.s21_db | 14.1 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=1p) | sp.s21_db | 14.26 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=2n) | sp.s21_db | 14.11 dB | >= 11 dB | met |
+| ff_wcs_hot | s22_supply (lsup=0.1n) | sp.s22_db | -14.26 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=0.3n) | sp.s22_db | -13.96 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=1n) | sp.s22_db | -13.51 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=1p) | sp.s22_db | -13.88 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=2n) | sp.s22_db | -13.43 dB | <= -8 dB | met |
 
 ## Extracted layout
 
@@ -90,51 +151,111 @@ run from the project's root.
 
 | crossing | row | figure | value | limit | status |
 |---|---|---|---|---|---|
-| ff_low_supply_hot | s21 | sp.s21_db | 14.24 dB | >= 11 dB | met |
-| ff_low_supply_hot | nf | noise.nf_db | 1.871 dB | <= 4 dB | met |
-| ff_low_supply_hot | s11 | sp.s11_db | -14.06 dB | <= -8 dB | met |
+| ff_low_supply_hot | s21 | sp.s21_db | 14.85 dB | >= 11 dB | met |
+| ff_low_supply_hot | nf | noise.nf_db | 1.852 dB | <= 4 dB | met |
+| ff_low_supply_hot | s11 | sp.s11_db | -13.92 dB | <= -8 dB | met |
 | ff_low_supply_hot | power | power.pdc_mw | 12.27 mW | <= 13 mW at tt only | not bound |
-| ff_low_supply_hot | loop_pm | loop.pm_deg | 77.46 deg | >= 45 deg | met |
-| ff_low_supply_hot | startup | startup.settle_us | 0.1643 us | <= 10 us | met |
+| ff_low_supply_hot | loop_pm | loop.pm_deg | 77.01 deg | >= 45 deg | met |
+| ff_low_supply_hot | startup | startup.settle_us | 0.1641 us | <= 10 us | met |
 | ff_low_supply_hot | pd_off | startup.ipd_ua | 0.003307 uA | <= 10 uA | met |
-| ff_low_supply_hot | s22 | sp.s22_db | -18.34 dB | <= -8 dB | met |
-| ss_high_supply_cold | s21 | sp.s21_db | 14.23 dB | >= 11 dB | met |
-| ss_high_supply_cold | nf | noise.nf_db | 1.746 dB | <= 4 dB | met |
-| ss_high_supply_cold | s11 | sp.s11_db | -14.12 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22 | sp.s22_db | -15.21 dB | <= -8 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=0.1n) | sp.s21_db | 14.96 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=0.3n) | sp.s21_db | 14.85 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=1n) | sp.s21_db | 14.87 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=1p) | sp.s21_db | 15.07 dB | >= 11 dB | met |
+| ff_low_supply_hot | s21_supply (lsup=2n) | sp.s21_db | 14.88 dB | >= 11 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=0.1n) | sp.s22_db | -16.2 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=0.3n) | sp.s22_db | -15.37 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=1n) | sp.s22_db | -15.17 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=1p) | sp.s22_db | -16.43 dB | <= -8 dB | met |
+| ff_low_supply_hot | s22_supply (lsup=2n) | sp.s22_db | -15.17 dB | <= -8 dB | met |
+| ss_high_supply_cold | s21 | sp.s21_db | 14.81 dB | >= 11 dB | met |
+| ss_high_supply_cold | nf | noise.nf_db | 1.736 dB | <= 4 dB | met |
+| ss_high_supply_cold | s11 | sp.s11_db | -13.99 dB | <= -8 dB | met |
 | ss_high_supply_cold | power | power.pdc_mw | 10.24 mW | <= 13 mW at tt only | not bound |
-| ss_high_supply_cold | loop_pm | loop.pm_deg | 72.73 deg | >= 45 deg | met |
-| ss_high_supply_cold | startup | startup.settle_us | 0.2203 us | <= 10 us | met |
-| ss_high_supply_cold | pd_off | startup.ipd_ua | 0.0008675 uA | <= 10 uA | met |
-| ss_high_supply_cold | s22 | sp.s22_db | -14.49 dB | <= -8 dB | met |
-| ss_bcs_cold | s21 | sp.s21_db | 15.07 dB | >= 11 dB | met |
-| ss_bcs_cold | nf | noise.nf_db | 1.252 dB | <= 4 dB | met |
-| ss_bcs_cold | s11 | sp.s11_db | -15.17 dB | <= -8 dB | met |
+| ss_high_supply_cold | loop_pm | loop.pm_deg | 72.12 deg | >= 45 deg | met |
+| ss_high_supply_cold | startup | startup.settle_us | 0.2204 us | <= 10 us | met |
+| ss_high_supply_cold | pd_off | startup.ipd_ua | 0.0008674 uA | <= 10 uA | met |
+| ss_high_supply_cold | s22 | sp.s22_db | -20.75 dB | <= -8 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=0.1n) | sp.s21_db | 14.85 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=0.3n) | sp.s21_db | 14.8 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=1n) | sp.s21_db | 14.83 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=1p) | sp.s21_db | 14.96 dB | >= 11 dB | met |
+| ss_high_supply_cold | s21_supply (lsup=2n) | sp.s21_db | 14.84 dB | >= 11 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=0.1n) | sp.s22_db | -19.66 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=0.3n) | sp.s22_db | -20.7 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=1n) | sp.s22_db | -20.68 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=1p) | sp.s22_db | -18.92 dB | <= -8 dB | met |
+| ss_high_supply_cold | s22_supply (lsup=2n) | sp.s22_db | -20.62 dB | <= -8 dB | met |
+| ss_bcs_cold | s21 | sp.s21_db | 15.81 dB | >= 11 dB | met |
+| ss_bcs_cold | nf | noise.nf_db | 1.239 dB | <= 4 dB | met |
+| ss_bcs_cold | s11 | sp.s11_db | -15.06 dB | <= -8 dB | met |
 | ss_bcs_cold | power | power.pdc_mw | 9.821 mW | <= 13 mW at tt only | not bound |
-| ss_bcs_cold | loop_pm | loop.pm_deg | 72.14 deg | >= 45 deg | met |
-| ss_bcs_cold | startup | startup.settle_us | 0.233 us | <= 10 us | met |
-| ss_bcs_cold | pd_off | startup.ipd_ua | 0.0008616 uA | <= 10 uA | met |
-| ss_bcs_cold | s22 | sp.s22_db | -18.22 dB | <= -8 dB | met |
-| ss_bcs_hot | s21 | sp.s21_db | 14.29 dB | >= 11 dB | met |
-| ss_bcs_hot | nf | noise.nf_db | 1.865 dB | <= 4 dB | met |
-| ss_bcs_hot | s11 | sp.s11_db | -14.14 dB | <= -8 dB | met |
+| ss_bcs_cold | loop_pm | loop.pm_deg | 71.57 deg | >= 45 deg | met |
+| ss_bcs_cold | startup | startup.settle_us | 0.2335 us | <= 10 us | met |
+| ss_bcs_cold | pd_off | startup.ipd_ua | 0.0008618 uA | <= 10 uA | met |
+| ss_bcs_cold | s22 | sp.s22_db | -15.3 dB | <= -8 dB | met |
+| ss_bcs_cold | s21_supply (lsup=0.1n) | sp.s21_db | 15.87 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=0.3n) | sp.s21_db | 15.8 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=1n) | sp.s21_db | 15.82 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=1p) | sp.s21_db | 16 dB | >= 11 dB | met |
+| ss_bcs_cold | s21_supply (lsup=2n) | sp.s21_db | 15.83 dB | >= 11 dB | met |
+| ss_bcs_cold | s22_supply (lsup=0.1n) | sp.s22_db | -16.07 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=0.3n) | sp.s22_db | -15.4 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=1n) | sp.s22_db | -15.27 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=1p) | sp.s22_db | -16.29 dB | <= -8 dB | met |
+| ss_bcs_cold | s22_supply (lsup=2n) | sp.s22_db | -15.26 dB | <= -8 dB | met |
+| ss_bcs_hot | s21 | sp.s21_db | 14.9 dB | >= 11 dB | met |
+| ss_bcs_hot | nf | noise.nf_db | 1.847 dB | <= 4 dB | met |
+| ss_bcs_hot | s11 | sp.s11_db | -14 dB | <= -8 dB | met |
 | ss_bcs_hot | power | power.pdc_mw | 12.36 mW | <= 13 mW at tt only | not bound |
-| ss_bcs_hot | loop_pm | loop.pm_deg | 79.52 deg | >= 45 deg | met |
-| ss_bcs_hot | startup | startup.settle_us | 0.2 us | <= 10 us | met |
+| ss_bcs_hot | loop_pm | loop.pm_deg | 79.11 deg | >= 45 deg | met |
+| ss_bcs_hot | startup | startup.settle_us | 0.2002 us | <= 10 us | met |
 | ss_bcs_hot | pd_off | startup.ipd_ua | 0.001521 uA | <= 10 uA | met |
-| ss_bcs_hot | s22 | sp.s22_db | -18.34 dB | <= -8 dB | met |
-| ff_wcs_cold | s21 | sp.s21_db | 14.19 dB | >= 11 dB | met |
-| ff_wcs_cold | nf | noise.nf_db | 1.749 dB | <= 4 dB | met |
-| ff_wcs_cold | s11 | sp.s11_db | -14.01 dB | <= -8 dB | met |
+| ss_bcs_hot | s22 | sp.s22_db | -15.21 dB | <= -8 dB | met |
+| ss_bcs_hot | s21_supply (lsup=0.1n) | sp.s21_db | 15.01 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=0.3n) | sp.s21_db | 14.89 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=1n) | sp.s21_db | 14.91 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=1p) | sp.s21_db | 15.12 dB | >= 11 dB | met |
+| ss_bcs_hot | s21_supply (lsup=2n) | sp.s21_db | 14.93 dB | >= 11 dB | met |
+| ss_bcs_hot | s22_supply (lsup=0.1n) | sp.s22_db | -16.2 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=0.3n) | sp.s22_db | -15.36 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=1n) | sp.s22_db | -15.16 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=1p) | sp.s22_db | -16.42 dB | <= -8 dB | met |
+| ss_bcs_hot | s22_supply (lsup=2n) | sp.s22_db | -15.16 dB | <= -8 dB | met |
+| ff_wcs_cold | s21 | sp.s21_db | 14.77 dB | >= 11 dB | met |
+| ff_wcs_cold | nf | noise.nf_db | 1.74 dB | <= 4 dB | met |
+| ff_wcs_cold | s11 | sp.s11_db | -13.89 dB | <= -8 dB | met |
 | ff_wcs_cold | power | power.pdc_mw | 10.18 mW | <= 13 mW at tt only | not bound |
-| ff_wcs_cold | loop_pm | loop.pm_deg | 70.14 deg | >= 45 deg | met |
-| ff_wcs_cold | startup | startup.settle_us | 0.1786 us | <= 10 us | met |
-| ff_wcs_cold | pd_off | startup.ipd_ua | 0.0008427 uA | <= 10 uA | met |
-| ff_wcs_cold | s22 | sp.s22_db | -14.48 dB | <= -8 dB | met |
-| ff_wcs_hot | s21 | sp.s21_db | 13.26 dB | >= 11 dB | met |
-| ff_wcs_hot | nf | noise.nf_db | 2.577 dB | <= 4 dB | met |
-| ff_wcs_hot | s11 | sp.s11_db | -12.06 dB | <= -8 dB | met |
+| ff_wcs_cold | loop_pm | loop.pm_deg | 69.49 deg | >= 45 deg | met |
+| ff_wcs_cold | startup | startup.settle_us | 0.1785 us | <= 10 us | met |
+| ff_wcs_cold | pd_off | startup.ipd_ua | 0.0008424 uA | <= 10 uA | met |
+| ff_wcs_cold | s22 | sp.s22_db | -20.74 dB | <= -8 dB | met |
+| ff_wcs_cold | s21_supply (lsup=0.1n) | sp.s21_db | 14.81 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=0.3n) | sp.s21_db | 14.76 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=1n) | sp.s21_db | 14.79 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=1p) | sp.s21_db | 14.92 dB | >= 11 dB | met |
+| ff_wcs_cold | s21_supply (lsup=2n) | sp.s21_db | 14.8 dB | >= 11 dB | met |
+| ff_wcs_cold | s22_supply (lsup=0.1n) | sp.s22_db | -19.66 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=0.3n) | sp.s22_db | -20.69 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=1n) | sp.s22_db | -20.67 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=1p) | sp.s22_db | -18.91 dB | <= -8 dB | met |
+| ff_wcs_cold | s22_supply (lsup=2n) | sp.s22_db | -20.61 dB | <= -8 dB | met |
+| ff_wcs_hot | s21 | sp.s21_db | 13.75 dB | >= 11 dB | met |
+| ff_wcs_hot | nf | noise.nf_db | 2.565 dB | <= 4 dB | met |
+| ff_wcs_hot | s11 | sp.s11_db | -11.96 dB | <= -8 dB | met |
 | ff_wcs_hot | power | power.pdc_mw | 12.68 mW | <= 13 mW at tt only | not bound |
-| ff_wcs_hot | loop_pm | loop.pm_deg | 80.43 deg | >= 45 deg | met |
-| ff_wcs_hot | startup | startup.settle_us | 0.2083 us | <= 10 us | met |
+| ff_wcs_hot | loop_pm | loop.pm_deg | 79.95 deg | >= 45 deg | met |
+| ff_wcs_hot | startup | startup.settle_us | 0.2084 us | <= 10 us | met |
 | ff_wcs_hot | pd_off | startup.ipd_ua | 0.003394 uA | <= 10 uA | met |
-| ff_wcs_hot | s22 | sp.s22_db | -14.06 dB | <= -8 dB | met |
+| ff_wcs_hot | s22 | sp.s22_db | -21.42 dB | <= -8 dB | met |
+| ff_wcs_hot | s21_supply (lsup=0.1n) | sp.s21_db | 13.8 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=0.3n) | sp.s21_db | 13.73 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=1n) | sp.s21_db | 13.78 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=1p) | sp.s21_db | 13.89 dB | >= 11 dB | met |
+| ff_wcs_hot | s21_supply (lsup=2n) | sp.s21_db | 13.79 dB | >= 11 dB | met |
+| ff_wcs_hot | s22_supply (lsup=0.1n) | sp.s22_db | -19.97 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=0.3n) | sp.s22_db | -21.27 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=1n) | sp.s22_db | -21.31 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=1p) | sp.s22_db | -19.34 dB | <= -8 dB | met |
+| ff_wcs_hot | s22_supply (lsup=2n) | sp.s22_db | -21.19 dB | <= -8 dB | met |

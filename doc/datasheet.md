@@ -16,17 +16,24 @@ and the view it comes from.
 |---|---|---|
 | rfin | input | RF input, 50 ohm. The DC block (Cin) is inside lna_core, behind Lb. |
 | rfout | output | RF output, 50 ohm. The DC block (Cout) is inside lna_core. |
-| vdd | supply | 1.71 to 1.89 V, shared by the core, the replica and the bias loop |
+| vdd | supply | 1.71 to 1.89 V, shared by the core (through Rsup), the replica and the bias loop |
 | vss | supply | ground, also the return of Le |
 | pd | input | power-down, CMOS level referred to vdd; high turns the block off |
 
 ## Supply and power-down
 
-The core current runs from vdd through Lc, Q2, Q1 and Le to vss. The loop holds the replica's
+The core current runs from vdd through Rsup, Lc, Q2, Q1 and Le to vss. The loop holds the replica's
 collector at vref, so the core current is 15 (vdd - vref) / Rc. vref is an rsil over rppd divider,
 which makes vdd - vref and with it the core current rise with temperature, and keeps the gain up at
-85 C. Supply power is specified at tt only. The benches feed vdd through 0.5 nH and 0.1 ohm, and the
-figures assume a supply at least that stiff.
+85 C. Supply power is specified at tt only.
+
+Lc and Rdamp do not return to the vdd pin but to vrf, a local RF ground inside lna_core: 5 ohm (Rsup)
+from vdd, 5 pF undamped and 20 pF damped by 4 ohm to vss. The gain and the match therefore do not
+depend on how the radio feeds vdd. The benches feed vdd through 0.5 nH and 0.1 ohm and return the
+source and the load as a radio would (source to the board, load to the block's vss, through a common
+ground lead of 1 pH). Every figure holds with any supply lead from 1 pH to 2 nH, and K stays above 1
+with a shared ground lead of up to 50 pH. The datasheet tables give the wider sweep, section Supply
+and ground, with the largest lead that keeps each figure.
 
 pd drives the power-down switches directly, without an inverter, so it must swing the full supply
 and must never float. With pd high, the vref and vb2 dividers and the OTA's tail bias are opened,
@@ -39,11 +46,11 @@ pd falling, and drives pd through 1 kohm.
 
 | cell | size | contents |
 |---|---|---|
-| lna_core | 188.6 x 151.0 um | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp |
+| lna_core | 342.6 x 151.0 um | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp, and the local RF ground (Rsup, Cdec, three damped MIM units) |
 | lna_bias | 248.1 x 291.0 um | OTA, tail bias, Rc, vref and vb2 dividers, Cc, power-down switches |
 
 The ports are labelled in each cell's top level. Positions are in the cell's own coordinates, in um,
-as `make layout` writes the GDS.
+as `make layout` writes the GDS. lna_core's origin lies at the bottom edge, 154 um from its left edge.
 
 | cell | port | layer | position | connects to |
 |---|---|---|---|---|
@@ -51,10 +58,11 @@ as `make layout` writes the GDS.
 | lna_core | e1 | TopMetal2 | 112.6, 1.0 | Le |
 | lna_core | c2 | TopMetal2 | 112.6, 150.0 | Lc |
 | lna_core | out | TopMetal2 | 149.6, 150.0 | rfout |
-| lna_core | vdd | TopMetal2 | 59.0, 150.0 | vdd |
+| lna_core | vdd | TopMetal2 | -7.0, 150.0 | vdd |
+| lna_core | vrf | TopMetal2 | 62.0, 150.0 | Lc (cold end) |
 | lna_core | vss | Metal1 | 30.0, 66.0 | vss |
 | lna_core | vb1 | Metal2 | 3.2, 148.8 | lna_bias vb1 |
-| lna_core | vb2, vc3 | Metal4 | 1.0, 58.2 and 1.0, 54.7 | lna_bias vb2, vc3 |
+| lna_core | vb2, vc3 | Metal4 | -153.0, 58.2 and -153.0, 54.7 | lna_bias vb2, vc3 |
 | lna_bias | pd, vb1, vb2, vc3 | Metal3 | 39.2, 11.9; 42.0, 6.2; 14.7, 13.1; 53.6, 9.1 | pd and lna_core |
 | lna_bias | vdd, vss | Metal1 | 94.2, 30.6 and 1.0, -22.4 | vdd, vss |
 
@@ -72,7 +80,7 @@ the drawn cells, with the coils and that line around them, and adds a 30 fF pad 
 Capacitance at the ports beyond that is not covered by the figures.
 
 The extraction keeps capacitance only. The inductance of the RF leads inside lna_core (28 pH from e1
-to Q1's emitters, 68 pH from c2 to Q2's collectors) is therefore counted in the Le and Lc values
+to Q1's emitters, 68 pH from c2 to Q2's collectors; 2 pH from vrf to Cdec is left out) is therefore counted in the Le and Lc values
 below, and the coils themselves are that much smaller. vb2 and vc3 are ideal wires between the cells
 in the netlist. The vb2 feed was checked on an earlier core with up to 1 nH in series, which left K
 above 1 because Rb2 and Cb2 sit at Q2's bases (design notes, section Stability).
@@ -88,7 +96,7 @@ bench from getting damping from the models that a real coil would not give.
 |---|---|---|---|---|---|---|
 | Lb | rfin and in | 1.10 nH | 1.10 nH | 12 | 20 fF | 1.18 ohm |
 | Le | e1 and vss | 0.17 nH | 0.142 nH | 9.5 | 10 fF | 0.235 ohm |
-| Lc | vdd and c2 | 1.65 nH | 1.58 nH | 11.5 | 25 fF | 1.81 ohm |
+| Lc | vrf and c2 | 1.45 nH | 1.38 nH | 11.5 | 25 fF | 1.60 ohm |
 
 The DC resistances follow from the model (0.3 of the series loss at 6.985 GHz). Le's matters beyond
 its loss, because Re3 in the replica is 15 times it (3.53 ohm) and the core current is copied through
@@ -99,7 +107,7 @@ lowers Q1's current by about 0.6% against the replica. Le and Lc carry the full 
 
 The specification judges iP1dB and IIP3 from the model (doc/model.md), whose parameters the `model`
 bench measures on the extracted cells at each corner. In the run behind the tables the model gives an
-iP1dB of -9.19 dBm at worst (ss_hot) and an IIP3 of -3.15 dBm at worst (ss_cold), and its gain at
+iP1dB of -9.20 dBm at worst (ss_hot) and an IIP3 of -3.14 dBm at worst (ss_cold), and its gain at
 -19 dBm agrees with the transistors within 0.03 dB. On transistors, `make linearity` sweeps a
 6.985 GHz tone up to -9 dBm after Q1's current has settled. The gain falls by less than 1 dB up to
 -9 dBm at tt and ff_cold, and reaches iP1dB at -10.78 dBm at ss_hot. Two tones at 6.975 and

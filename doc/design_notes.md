@@ -95,8 +95,8 @@ rfout.
 | Cin | cap_cmim 36 x 36 um, 1.94 pF | DC block, large so that Lb and its loss stay small |
 | Rfeed | rsil 0.5 x 143 um, 1.94 kohm | base feed from vb1 |
 | Rb2, Cb2 | three of each, one at every Q2 instance: rsil 2 x 7.32 um (30 ohm), cap_cmim 20.8 um | RF ground and damping at Q2's base, 10 ohm and 1.94 pF in all |
-| Rdamp | rppd 4 x 3.28 um, 230 ohm | brings the collector's own resistance down to R'L |
-| Cout | cap_cmim 15 x 15 um, 0.34 pF | with Lc, matches 50 ohm up to R'L of 149 ohm |
+| Rdamp | rppd 4 x 4 um, 277 ohm (first 230 ohm) | brings the collector's own resistance down to R'L |
+| Cout | cap_cmim 14 x 14 um (first 15 x 15 um, 0.34 pF) | with Lc, matches 50 ohm up to R'L of 149 ohm (165 ohm at 14 um) |
 | Lb | 1.12 nH, Q 12, 20 fF | input match, centred between ss_hot and ff_cold |
 | Le | 0.18 nH, Q 9.5, 10 fF | Re(Zin) a little under 50 ohm at tt, for Gm (see Gain at hot) |
 | Lc | 1.75 nH, Q 11.5, 25 fF | resonates the collector node with Cout's shunt part |
@@ -306,8 +306,12 @@ between the rows. Rfeed and the 15 Rrep units are one array of 18 rsil bars (dum
 Rfeed, Rrep9 to Rrep15, dummy), with both dummies tied to vss. Cex sits just below the b1 bus. The e1
 plate is a TopMetal2 fan that widens at 45 degrees from a 24 um pin, so every Q1 has a straight path
 to it, and it is slotted to stay under the 30 um width that needs a slit (Slt.c). c2 runs up a 24 um
-trunk to its pin, where Rdamp and Cout sit. Ports in, e1, c2, out and vdd are on TopMetal2 at the
-block's edges. The cell is 28,471 um2.
+trunk to its pin, where Rdamp and Cout sit. The local RF ground (see Supply and ground) takes the
+left part of the cell: Cdec above the rsil array, the three damped MIM units in two rows to its left
+with their rsil resistors in the gap between the rows, and Rsup under the vdd pin. A 20 um TopMetal2
+strap joins the top plates of the units and Cdec to Rdamp and to the vrf pin. Ports in, e1, c2, out,
+vdd and vrf are on TopMetal2 at the block's edges, and vb2 and vc3 on Metal4 at the left edge. The
+cell is 342.6 x 151 um (51,725 um2).
 
 ![lna_core](lna_core_layout.png)
 
@@ -323,11 +327,13 @@ estimate, and writes the same table to build/layout/lna_core.leads:
 | e1, mean of ten paths | 66.0 um | 24 um | 28 pH | 0.030 ohm |
 | c2 to xq2a | 144.8 um | 8.5 um | 68 pH | 0.120 ohm |
 | in to Cin | 7.0 um | 28 um | 0 pH | 0.003 ohm |
-| out to Cout | 10.5 um | 4 um | 3 pH | 0.029 ohm |
+| out to Cout | 11.0 um | 4 um | 4 pH | 0.030 ohm |
+| vrf to Cdec | 19.5 um | 10 um | 2 pH | 0.016 ohm |
+| vdd to Rsup | 5.9 um | 10 um | 0.5 pH | 0.007 ohm |
 | each Q2 base to its Rb2 and Cb2 | 9.1 um | 0.58 um | 2.2 pH | 0.38 ohm |
 
 The script fails when a Q2 base lead is longer than 20 um. The e1 and c2 figures are folded into Le
-and Lc in spice/onelna.spice, and the 3 pH at out is left out. The e1 plate's 0.03 ohm is not in
+and Lc in spice/onelna.spice, and the 4 pH at out and the 2 pH at vrf are left out. The e1 plate's 0.03 ohm is not in
 the extraction either. It would lower Ic1 by about 0.6% against the replica in silicon.
 
 ### Extraction and the coil retune
@@ -346,7 +352,8 @@ le_l=... --at lb_l=... --at lc_l=...`:
 | 0.18 nH | 1.10 nH | 1.65 nH | 12.68 | -11.87 | 15.13 | -15.16 | 14.09 |
 
 S21 and S11 are in dB. We kept the middle line. It gives 12.8 dB at ss_hot with S11 still 3 dB
-inside its limit, and Lc of 1.65 nH brings S22 at ss_hot from -11.8 to -14.0 dB. The values
+inside its limit, and Lc of 1.65 nH brings S22 at ss_hot from -11.8 to -14.0 dB (Lc is now 1.45 nH,
+see Supply and ground). The values
 include the leads, so the coils themselves are 1.10, 0.142 and 1.58 nH. Re3 follows the new Le:
 15 Rdc(Le) = 3.53 ohm, two rsil halves of 2 x 0.74 um (7.06 ohm each).
 
@@ -386,18 +393,66 @@ This picture comes from `make layout-png` as well.
 
 ### Extracted results
 
-From `signoff run signoff/onelna.toml` with both cells extracted (20 mismatch samples at tt):
+From `signoff run signoff/onelna.toml -j 2 --out build/datasheet/extracted` (run A of the datasheet)
+with both cells extracted and the local RF ground of the next section (20 mismatch samples at tt):
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| s21 (dB) | 14.27 | 13.82 | 12.81 | 15.35 | 14.65 |
-| nf (dB) | 1.84 | 1.79 | 2.64 | 1.23 | 1.82 |
-| s11 (dB) | -14.35 | -13.07 | -11.14 | -15.23 | -14.71 |
-| s22 (dB) | -18.27 | -14.45 | -14.02 | -18.23 | -18.35 |
-| stab_k | 5.82 | 5.10 | 4.72 | 7.62 | 6.90 |
-| loop_pm (deg) | 75.9 | 76.2 | 86.2 | 66.2 | 74.5 |
+| s21 (dB) | 14.85 | 14.40 | 13.30 | 16.09 | 15.25 |
+| nf (dB) | 1.83 | 1.78 | 2.63 | 1.22 | 1.81 |
+| s11 (dB) | -14.21 | -12.96 | -11.05 | -15.13 | -14.57 |
+| s22 (dB) | -24.57 | -20.71 | -21.36 | -15.27 | -15.18 |
+| stab_k | 4.83 | 4.26 | 3.95 | 6.32 | 5.70 |
+| loop_pm (deg) | 75.4 | 75.6 | 85.9 | 65.5 | 74.0 |
 
 The substrate-tie distance (`make latchup`) is 9.0 um in lna_core and 7.3 um in lna_bias.
+
+## Supply and ground
+
+Lc and Rdamp used to return to vdd, whose only RF ground on the chip was Cdec (5 pF). Whatever lead
+fed the vdd pin then formed a tank with Cdec, in series with the collector load. With 0.1 nH it sat at
+7.1 GHz and took S21 at ss_hot to 7.85 dB. With 0.3 to 2 nH it gave a 19 to 21 dB gain spike between
+1.4 and 4.5 GHz, and a ground lead shared by the source and the load coupled that tank back to the
+input (K of 0.09 with 50 pH). The benches had a fixed 0.5 nH lead and an ideal ground, so none of this
+showed in the rows.
+
+We now give the output network a ground of its own, vrf, inside lna_core:
+
+| part | value | why |
+|---|---|---|
+| Rsup | rsil 10 x 5.86 um, 5.0 ohm | isolates vrf from the pin's lead, 28 mV of Q2's headroom at 5.5 mA |
+| Cdec | cap_cmim 58 x 58 um, 5 pF | low impedance above the band |
+| Cdd1 to Cdd3 | cap_cmim 67 x 67 um, 6.7 pF each | bulk decoupling below the band, each under the MIM area limit |
+| Rdd1 to Rdd3 | rsil 4 x 5.57 um, 12 ohm each | damp the bulk capacitance, about 4 ohm for the three |
+
+By hand, with ideal parts, vrf then looks like at most 5 ohm for leads up to 0.5 nH, 7.5 ohm at 0.9 GHz
+with 1 nH and 12.8 ohm at 0.7 GHz with 2 nH, where the core has no gain left. In the band it is about
+2 - j2 ohm for any lead. Rsup is what keeps K up with a shared ground lead: with the same capacitors and
+no Rsup, K came to 0.96 at 3.4 GHz (0.1 nH supply lead, 50 pH ground lead, tt).
+
+The same sweep showed that even with an ideal supply the gain peaked at 5.5 to 5.9 GHz, 0.7 to 1.6 dB
+above its value at 6.985 GHz. The output network resonated near 6.4 GHz, and the degenerated input's
+Gm falls as 1/f. Lc went from 1.65 to 1.45 nH and Cout from 15 to 14 um, which moves the peak to 6.1
+to 6.9 GHz. Rdamp went from 230 to 277 ohm (rppd 4 x 4 um), which raises the collector's resistance a
+little above the 165 ohm that Cout matches and buys 0.5 dB of S21 at ss_hot, with S22 still under
+-15 dB at every corner.
+
+These choices were made on the old extracted core with the new parts added as kit devices in a copy of
+its netlist, then drawn. On the drawn and extracted core, from `signoff sim signoff/onelna.toml sp
+--samples 0 --at lsup=1p,0.1n,0.3n,0.5n,1n,2n` and `signoff sim signoff/onelna.toml stab --samples 0
+--at lsup=1p,0.1n,0.3n,0.5n,2n --at lgnd=1p,20p,50p`, every corner:
+
+| figure | limit | worst | at |
+|---|---|---|---|
+| S21 at 6.985 GHz, lsup 1 pH to 2 nH | >= 11 dB | 13.28 dB | ss_hot, 0.3 nH |
+| S22 over the band, lsup 1 pH to 2 nH | <= -8 dB | -15.13 dB | ff_hot, 2 nH |
+| S11 over the band, lsup 1 pH to 2 nH | <= -8 dB | -11.03 dB | ss_hot, 0.1 nH |
+| K, lsup 0.1 to 2 nH with lgnd 1 to 50 pH | >= 1 | 2.59 | ff_cold, 0.1 nH and 50 pH, at 3.0 GHz |
+| largest S21 less S21 at 6.985 GHz | <= 1 dB | 0.58 dB | ss_cold, 0.1 nH and 50 pH, peak at 6.2 GHz |
+
+The noise bench takes the same leads. NF moves by less than 0.01 dB between 1 pH and 2 nH of supply
+lead (schematic, tt), so it has no row of its own. The datasheet gives the wider sweep, with the
+largest lead that keeps each figure.
 
 ## Planted faults
 
@@ -417,7 +472,8 @@ no twin at Q3. With Ic0 = 5.52 mA, beta = 791 and VT = 25.9 mV at tt, Ic1 = Ic0 
 so the model's worst IIP3 (-3.15 dBm at ss_cold) should drop well past the -10 dBm limit. The drawn
 fault then gave, in `signoff sim signoff/onelna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
 on the extracted copy, Ic1 of 0.77 mA at tt (0.50 to 1.41 mA over the corners) and an IIP3 of -10.47
-to -14.18 dBm, below the limit at every corner. model_agree fails as well (0.85 to 1.97 dB), and
+to -14.18 dBm, below the limit at every corner (-10.47 to -14.17 dBm in run A of the datasheet, with the
+local RF ground). model_agree fails as well (0.85 to 1.97 dB), and
 iP1dB at ss_cold (-19.24 dBm). The OTA slip turns the loop's feedback positive and drives vb1 to a
 rail, and S21 at tt falls to -43 dB.
 

@@ -51,6 +51,13 @@ says extracted.
 | DRC found TM1.b (TopMetal1 space 1.49 um against 1.64 um) after Cex shrank. | The via stack that takes Cex's bottom plate to e1 kept its place while the plate's edge moved. | The stack moved 0.4 um away from the plate. |
 | A layout script that should have failed exited with 0. | KLayout's batch mode exits 0 on SystemExit with a message. | The scripts raise RuntimeError, or call sys.exit(1), and make layout then stops. |
 
+## Supply and ground
+
+| what failed | cause | fix |
+|---|---|---|
+| With the supply lead swept on the extracted core, S21 fell to 7.85 dB and S22 rose to -6.1 dB at ss_hot with 0.1 nH, and S21 peaked at 19 to 21 dB between 1.4 and 4.5 GHz with 0.2 to 2 nH. A 20 pH ground lead shared by source and load took K to 0.51 near 3 GHz. | Lc and Rdamp returned to vdd, and Cdec (5 pF) with the lead formed an undamped tank in series with the collector load. The lead current also flowed through the shared ground lead, which closed a loop to the input. | A local RF ground vrf inside lna_core: Rsup of 5 ohm from the pin, Cdec, and three MIM units of 6.7 pF, each with 12 ohm in series. vrf stays between about 4 and 12 ohm, resistive, below the band for leads of 1 pH to 2 nH. |
+| With an ideal supply the gain still peaked at 5.5 to 5.9 GHz, 0.7 to 1.6 dB above its value at 6.985 GHz (extracted). | The output network resonated near 6.4 GHz (S22 best there), and the degenerated input's Gm falls as 1/f, which pulls the peak lower still. | Lc from 1.65 to 1.45 nH and Cout from 15 to 14 um, so that the peak lies at 6.1 to 6.9 GHz. Rdamp went from 230 to 277 ohm, which raised S21 at ss_hot from 12.8 to 13.3 dB at the cost of S22 margin. |
+
 ## Model
 
 | what failed | cause | fix |

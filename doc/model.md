@@ -128,18 +128,18 @@ values are from the run below at tt, on the extracted lna_core and lna_bias.
 
 | parameter | how it is measured | tt |
 |---|---|---|
-| Ic1, Ib1 | lna_core alone at DC, with vb1, vb2 and vc3 from sources at the whole LNA's operating point, c2 and vdd on one source at V(c2), and e1 from a source at V(e1). Ib1 = (V(vb1) - V(b1)) / Rfeed, Ic1 = I(e1) - Ib1 | 5.523 mA, 6.98 uA |
+| Ic1, Ib1 | lna_core alone at DC, with vb1, vb2 and vc3 from sources at the whole LNA's operating point, c2, vrf and vdd on one source at V(c2), and e1 from a source at V(e1). Ib1 = (V(vb1) - V(b1)) / Rfeed, Ic1 = I(e1) - Ib1 | 5.523 mA, 6.98 uA |
 | beta | Ic1 / Ib1 | 791 |
 | Rfeed | a second DC run raises e1 by 3 mV. Q3 returns to vss through Re3, so only Q1's base current moves, and Rfeed = -dV(b1) / dI(vb1) | 1943 ohm |
 | rs | the same bench in `.ac` at 500 MHz, e1 driven, Q1's current read at c2: 1/G0 - VT/Ic1 | 1.42 ohm |
 | Rvb1 | whole LNA, 1 A at 10 Hz into vb1, less the current into the Rfeed branch, (v(vb1) - v(b1)) / Rfeed. Real part | 56.7 ohm |
 | Re | V(e1) at the operating point over I(e1) | 0.235 ohm |
-| V(c2), knee | operating point, and a DC sweep of the c2 source down from V(c2), where the collector current falls to 90% of idle | 1.789 V, 0.718 V |
-| Hs, Ho, Hc | whole LNA in `.ac` at 6.985 GHz, source driven | 0.353, 2.58, 4.47 V/V in magnitude |
-| Zb, Zo, Zc | the same with 1 A from c2 into e1 | 2.50, 26.6, 46.0 ohm in magnitude |
-| Z2 to Z4 | the same test current in `.ac` at 2, 3 and 4 times 6.985 GHz, vbe per ampere | 1.77, 3.03, 4.83 ohm in magnitude |
-| S | whole LNA in `.sp`, 161 points over the band | S21 14.27 dB |
-| input noise | whole LNA in `.noise`, 33 points over the band | NF 1.84 dB |
+| V(c2), knee | operating point, and a DC sweep of the c2 source down from V(c2), where the collector current falls to 90% of idle | 1.763 V, 0.718 V |
+| Hs, Ho, Hc | whole LNA in `.ac` at 6.985 GHz, source driven | 0.353, 2.76, 5.23 V/V in magnitude |
+| Zb, Zo, Zc | the same with 1 A from c2 into e1 | 2.50, 28.4, 53.8 ohm in magnitude |
+| Z2 to Z4 | the same test current in `.ac` at 2, 3 and 4 times 6.985 GHz, vbe per ampere | 1.78, 3.02, 4.83 ohm in magnitude |
+| S | whole LNA in `.sp`, 161 points over the band | S21 14.85 dB |
+| input noise | whole LNA in `.noise`, 33 points over the band | NF 1.83 dB |
 | VT | kT/q at the corner's temperature | 25.86 mV |
 
 rs is read at 500 MHz because Q1's terminal gm in that bench is 5% lower at 1 kHz than from 200 MHz
@@ -154,22 +154,22 @@ in Rvb1.
 
 ## Results
 
-From `signoff sim signoff/onelna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`,
-extracted lna_core and lna_bias. Gains are in dB, at 6.985 GHz.
+From the model bench of `signoff run signoff/onelna.toml -j 2 --out build/datasheet/extracted` (run A
+of the datasheet), extracted lna_core and lna_bias. Gains are in dB, at 6.985 GHz.
 
 | corner | iP1dB | IIP3 (held) | IIP3 (settled) | gain -40 dBm, model | gain -19 dBm, model | gain -19 dBm, transistors | gain_err_db | NF, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | -6.08 dBm | -1.47 dBm | 0.09 dBm | 14.27 | 14.17 | 14.16 | 0.010 | 1.84 dB |
-| ss_cold | -4.72 dBm | -3.15 dBm | -1.42 dBm | 13.82 | 13.70 | 13.69 | 0.012 | 1.79 dB |
-| ss_hot | -9.19 dBm | -0.93 dBm | -1.59 dBm | 12.81 | 12.67 | 12.64 | 0.028 | 2.64 dB |
-| ff_cold | -5.96 dBm | -2.25 dBm | 2.70 dBm | 15.35 | 15.31 | 15.33 | 0.015 | 1.23 dB |
-| ff_hot | -6.88 dBm | 0.00 dBm | 2.21 dBm | 14.65 | 14.59 | 14.59 | 0.005 | 1.82 dB |
+| tt | -7.57 dBm | -1.46 dBm | 0.08 dBm | 14.84 | 14.75 | 14.74 | 0.009 | 1.83 dB |
+| ss_cold | -6.22 dBm | -3.14 dBm | -1.42 dBm | 14.40 | 14.28 | 14.26 | 0.011 | 1.78 dB |
+| ss_hot | -9.20 dBm | -1.59 dBm | -1.59 dBm | 13.29 | 13.15 | 13.12 | 0.028 | 2.63 dB |
+| ff_cold | -7.83 dBm | -2.25 dBm | 2.68 dBm | 16.09 | 16.05 | 16.06 | 0.016 | 1.22 dB |
+| ff_hot | -8.52 dBm | 0.00 dBm | 2.20 dBm | 15.25 | 15.19 | 15.19 | 0.004 | 1.81 dB |
 
 | row | limit | worst | at |
 |---|---|---|---|
-| ip1db | >= -19 dBm | -9.19 dBm | ss_hot |
-| iip3 | >= -10 dBm | -3.15 dBm | ss_cold |
-| iip3_stretch | >= -7 dBm | -3.15 dBm | ss_cold |
+| ip1db | >= -19 dBm | -9.20 dBm | ss_hot |
+| iip3 | >= -10 dBm | -3.14 dBm | ss_cold |
+| iip3_stretch | >= -7 dBm | -3.14 dBm | ss_cold |
 | model_agree | <= 0.5 dB | 0.028 dB | ss_hot |
 
 The transistor gain is a transient of the whole LNA at -40 and -19 dBm in the same command,
