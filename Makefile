@@ -73,7 +73,8 @@ clean:
 s2p: build
 	$(PYTHON) -m onelna.touchstone --output build/s2p
 
-# signoff run on the extracted view and signoff sim on the schematic, into doc/datasheet_tables.md
+# signoff run on the extracted view, signoff sim on the schematic and the supply and ground sweep,
+# into doc/datasheet_tables.md
 datasheet: build
 	$(PYTHON) -m onelna.datasheet --work build/datasheet --output doc/datasheet_tables.md
 

@@ -110,8 +110,8 @@ bench measures on the extracted cells at each corner. In the run behind the tabl
 iP1dB of -9.20 dBm at worst (ss_hot) and an IIP3 of -3.14 dBm at worst (ss_cold), and its gain at
 -19 dBm agrees with the transistors within 0.03 dB. On transistors, `make linearity` sweeps a
 6.985 GHz tone up to -9 dBm after Q1's current has settled. The gain falls by less than 1 dB up to
--9 dBm at tt and ff_cold, and reaches iP1dB at -10.78 dBm at ss_hot. Two tones at 6.975 and
-6.995 GHz give an IIP3 of -0.08, -1.99 and +3.78 dBm at tt, ss_hot and ff_cold (doc/linearity.md).
+-9 dBm at tt and ff_cold, and reaches iP1dB at -10.86 dBm at ss_hot. Two tones at 6.975 and
+6.995 GHz give an IIP3 of -0.16, -2.05 and +3.63 dBm at tt, ss_hot and ff_cold (doc/linearity.md).
 
 Because vb1 is held by the replica loop, a strong tone raises Q1's mean current instead of pulling it
 down. Against a resistor feed with the same idle current at tt, the loop halves the gain drop at

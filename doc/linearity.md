@@ -12,33 +12,34 @@ parameters, measured by its bench at the same corner.
 
 From `make linearity`, which ran `signoff sim benches/linearity/onelna_linearity.toml compression
 twotone modelfit --corner tt,ss_hot,ff_cold --samples 0 -j 2 --out build/linearity/run` and then
-`python3 -m onelna.linearity report` on that folder (about 23 minutes on two threads). Differences are
+`python3 -m onelna.linearity report` on that folder (48 minutes on two threads, beside other runs),
+on the core with its local RF ground. Differences are
 the model minus the transistors.
 
 | corner | iP1dB, transistors | iP1dB, model | difference | IIP3, transistors | IIP3, model | difference |
 |---|---|---|---|---|---|---|
-| tt | above -9 dBm | -6.08 dBm | n/a | -0.08 dBm | -1.47 dBm | -1.39 dB |
-| ss_hot | -10.78 dBm | -9.19 dBm | +1.59 dB | -1.99 dBm | -1.59 dBm | +0.41 dB |
-| ff_cold | above -9 dBm | -5.96 dBm | n/a | +3.78 dBm | -2.25 dBm | -6.03 dB |
+| tt | above -9 dBm | -7.57 dBm | n/a | -0.16 dBm | -1.46 dBm | -1.30 dB |
+| ss_hot | -10.86 dBm | -9.20 dBm | +1.66 dB | -2.05 dBm | -1.59 dBm | +0.46 dB |
+| ff_cold | above -9 dBm | -7.83 dBm | n/a | +3.63 dBm | -2.25 dBm | -5.87 dB |
 
-At tt and ff_cold the transistors lose less than 1 dB up to -9 dBm (0.77 dB and 0.46 dB), so
+At tt and ff_cold the transistors lose less than 1 dB up to -9 dBm (0.998 dB and 0.89 dB), so
 their iP1dB lies above the sweep and has no difference to show. The two-tone slopes were 2.94,
-2.96 and 2.87 for the third-order products and 0.989 to 0.998 for the fundamentals.
+2.96 and 2.89 for the third-order products and 0.989 to 0.998 for the fundamentals.
 
 ![gain against input power](linearity_compression.png)
 
 The picture shows the transistors as points and the model as lines, from the same run. The model
-compresses wherever the transistors do, and its gain is high by at most 0.27, 0.32 and 0.34 dB at
--9 dBm (tt, ss_hot, ff_cold). At ff_cold the transistors drop 0.41 dB between -12 and -9 dBm, where
+compresses wherever the transistors do, and its gain is high by at most 0.43, 0.37 and 0.27 dB at
+-9 dBm (tt, ss_hot, ff_cold). At ff_cold the transistors drop 0.73 dB between -12 and -9 dBm, where
 c2 reaches the soft start of the cascode's knee, which the model clips only at 90% of the current.
 The model's IIP3 is the lower of two intercepts, one with the bias settled and one with it held at
-idle (doc/model.md). The settled one comes within 0.2, 0.4 and 1.1 dB of the transistors' two tones,
-and the reported one lies 1.4 and 6.0 dB below the transistors at tt and ff_cold and 0.4 dB above
+idle (doc/model.md). The settled one comes within 0.2, 0.5 and 1.0 dB of the transistors' two tones,
+and the reported one lies 1.3 and 5.9 dB below the transistors at tt and ff_cold and 0.5 dB above
 at ss_hot. Nothing in the model has been tuned to these points.
 
 Q1's mean current rises with drive at every corner, as the stiff feed intends. At -19 dBm it sits
 7.4% above idle at tt, 3.3% at ss_hot and 14.7% at ff_cold, and at -9 dBm it reaches 9.0 mA,
-7.0 mA and 11.4 mA against 5.3 to 5.5 mA at idle. The supply power rises with it.
+7.0 mA and 11.3 mA against 5.3 to 5.5 mA at idle. The supply power rises with it.
 
 The compression data are written to build/linearity/compression_CORNER.csv with the header
 `pin_dbm,gain_transistors_db,gain_model_db`, one line per level.
@@ -51,7 +52,7 @@ level is its own transient, started from the operating point with the tone on at
 1 ps step limit and reltol of 1e-4 as in the large bench. It runs 490 periods (70.2 ns). Q1's mean
 current is the DC current of Le, read as in the power bench, and its mean over periods 350 to 420
 must agree with the mean over periods 420 to 490 within 0.1%, or the post step fails. The gain is
-then taken over the last window. The largest drift in this run was 0.031% (ss_hot, -9 dBm). Each
+then taken over the last window. The largest drift in this run was 0.033%. Each
 level must also start at the current of a separate 10 us idle run within 0.5%, which catches an
 operating point that ngspice did not find.
 
@@ -65,7 +66,7 @@ tones and every mixing product up to fifth order are fitted together over the la
 fundamentals cannot leak into the products 60 dB below them. IIP3 comes from lines of slope 1 and 3
 through the three levels, after the measured slopes are checked against 1 and 3. Each product is
 paired with the tone beside it (2f1 - f2 with f1), and the lower of the two intercepts is reported.
-The lower product was the worse side at every corner, by 0.5 to 1.1 dB.
+The lower product was the worse side at every corner, by 0.5 to 1.2 dB.
 
 The model's columns come from `python3 -m onelna.modelbench --no-transistors`, run as the modelfit
 bench of the same command, whose parameters `onelna.model.gain_db`, `ip1db_dbm` and `iip3_dbm`

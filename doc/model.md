@@ -182,30 +182,31 @@ intercepts about 1.5 s, and the two transients the rest.
 
 The transistor points below are the compression bench of the linearity record (`make
 linearity`, extracted view, Q1's current settled over 490 periods). The model points are
-`gain_db` on the parameters of the run above.
+`gain_db` on the parameters of the same command's modelfit bench.
 
 | pin (dBm) | tt, transistors | tt, model | ss_hot, transistors | ss_hot, model | ff_cold, transistors | ff_cold, model |
 |---|---|---|---|---|---|---|
-| -40 | 14.27 | 14.27 | 12.81 | 12.81 | 15.35 | 15.35 |
-| -25 | 14.24 | 14.24 | 12.77 | 12.78 | 15.34 | 15.34 |
-| -19 | 14.16 | 14.17 | 12.64 | 12.67 | 15.33 | 15.31 |
-| -16 | 14.07 | 14.09 | 12.47 | 12.53 | 15.31 | 15.29 |
-| -14 | 13.98 | 14.02 | 12.29 | 12.39 | 15.31 | 15.28 |
-| -12 | 13.85 | 13.92 | 12.02 | 12.19 | 15.30 | 15.28 |
-| -10 | 13.67 | 13.82 | 11.67 | 11.93 | 15.10 | 15.30 |
-| -9 | 13.50 | 13.77 | 11.46 | 11.78 | 14.89 | 15.23 |
+| -40 | 14.84 | 14.84 | 13.29 | 13.29 | 16.09 | 16.09 |
+| -25 | 14.81 | 14.82 | 13.25 | 13.26 | 16.08 | 16.08 |
+| -19 | 14.74 | 14.75 | 13.12 | 13.15 | 16.06 | 16.05 |
+| -16 | 14.65 | 14.67 | 12.95 | 13.01 | 16.05 | 16.03 |
+| -14 | 14.55 | 14.59 | 12.77 | 12.87 | 16.05 | 16.01 |
+| -12 | 14.42 | 14.49 | 12.50 | 12.67 | 15.93 | 16.01 |
+| -10 | 14.08 | 14.39 | 12.13 | 12.41 | 15.50 | 15.77 |
+| -9 | 13.84 | 14.27 | 11.89 | 12.26 | 15.20 | 15.47 |
 
-At ss_hot the transistors reach iP1dB at -10.78 dBm and the model at -9.19 dBm. The model
-compresses at every corner where the transistors do, and is high by 0.27 to 0.34 dB at -9 dBm. The
-transistors' two-tone IIP3 (6.975 and 6.995 GHz) is -0.08, -1.99 and +3.78 dBm at tt, ss_hot and
-ff_cold. The settled intercept comes within 0.2, 0.4 and 1.1 dB of these, and the reported lower
-one sits 1.4 dB below at tt, 0.4 dB above at ss_hot and 6.0 dB below at ff_cold.
+At ss_hot the transistors reach iP1dB at -10.86 dBm and the model at -9.20 dBm. The model
+compresses at every corner where the transistors do, and is high by 0.27 to 0.43 dB at -9 dBm. The
+transistors' two-tone IIP3 (6.975 and 6.995 GHz) is -0.16, -2.05 and +3.63 dBm at tt, ss_hot and
+ff_cold. The settled intercept comes within 0.2, 0.5 and 1.0 dB of these, and the reported lower
+one sits 1.3 dB below at tt, 0.5 dB above at ss_hot and 5.9 dB below at ff_cold.
 
 ## What the model leaves out
 
 We sized the other candidates for the compression in block simulations of the extracted lna_core
-and its Q1 instances. These were one-off decks built on the model bench's netlists, and the
-figures below are from them.
+and its Q1 instances. These were one-off decks built on the model bench's netlists of the core
+before its local RF ground (Lc of 1.65 nH to vdd), and the figures below are from them. They were
+not run again on the present core.
 
 | candidate | how it was sized | size |
 |---|---|---|
@@ -225,7 +226,8 @@ at ss_hot. The model's harmonic currents carry no such delay, which is the likel
 input share. The output share belongs to Q2, whose emitter moves by 103 mV and whose charge is
 linear in the model.
 
-At ff_cold the transistors hold their gain to -12 dBm and then drop by 0.41 dB to -9 dBm. Here c2
+At ff_cold the transistors hold their gain to -12 dBm and then drop by 0.73 dB to -9 dBm (0.41 dB
+before the local RF ground and the retune of the output network, which raised the gain by 0.7 dB). Here c2
 falls to 0.80 V at -10 dBm in the model, into the soft start of the knee (99% of the current at
 0.82 V). The model clips only where the sweep reaches 90%, so it misses the start of that drop.
 

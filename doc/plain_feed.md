@@ -42,8 +42,8 @@ signoff/onelna.toml with the long RF benches added. The resistor feed is run by 
 benches/plain/onelna_plain.toml into build/plain/resistor, with decks that `python3 -m
 onelna.plainfeed generate` makes from the product's own. Both use the extracted lna_core. lna_bias is
 extracted in the first, lna_bias_plain is a schematic in the second. `python3 -m onelna.plainfeed
-report` writes the tables below into build/plain/summary.md. The whole target took about 25 minutes on
-two threads. The resistor feed's run ends with status 1, because it misses rows of the
+report` writes the tables below into build/plain/summary.md. The whole target took 50 minutes on
+two threads, beside other runs, on the core with its local RF ground. The resistor feed's run ends with status 1, because it misses rows of the
 specification (below), and the target goes on to the report, which fails on any missing figure.
 
 What the replica loop gains, with the bench that gave each figure:
@@ -51,22 +51,22 @@ What the replica loop gains, with the bench that gave each figure:
 | figure | bench | tt, replica | tt, resistor | ss_hot, replica | ss_hot, resistor | ff_cold, replica | ff_cold, resistor |
 |---|---|---|---|---|---|---|---|
 | Q1 idle current (mA) | compression | 5.530 | 5.530 | 5.314 | 2.943 | 5.359 | 10.609 |
-| gain at -40 dBm (dB) | compression | 14.27 | 14.27 | 12.81 | 9.80 | 15.35 | 17.19 |
-| settled gain at -19 dBm (dB) | compression | 14.16 | 14.05 | 12.64 | 9.45 | 15.33 | 17.10 |
-| gain drop at -19 dBm (dB) | compression | 0.104 | 0.228 | 0.173 | 0.350 | 0.024 | 0.089 |
-| iP1dB (dBm) | compression | above -9 | -11.96 | -10.78 | -13.91 | above -9 | -10.27 |
-| desensitisation by the blocker (dB) | blocker | 0.089 | 0.199 | 0.149 | 0.154 | 0.024 | 0.125 |
-| Q1 mean current at -19 dBm, from idle | compression | +7.37% | +4.34% | +3.34% | +4.88% | +14.71% | +2.81% |
-| Q1 mean current beside the blocker, from idle | blocker | +7.05% | +4.15% | +3.19% | +4.65% | +14.14% | +2.72% |
+| gain at -40 dBm (dB) | compression | 14.84 | 14.87 | 13.29 | 10.30 | 16.09 | 17.95 |
+| settled gain at -19 dBm (dB) | compression | 14.74 | 14.64 | 13.12 | 9.95 | 16.06 | 17.86 |
+| gain drop at -19 dBm (dB) | compression | 0.104 | 0.227 | 0.173 | 0.349 | 0.024 | 0.088 |
+| iP1dB (dBm) | compression | above -9 | -11.97 | -10.86 | -13.90 | above -9 | -11.42 |
+| desensitisation by the blocker (dB) | blocker | 0.089 | 0.199 | 0.150 | 0.153 | 0.022 | 0.125 |
+| Q1 mean current at -19 dBm, from idle | compression | +7.37% | +4.35% | +3.34% | +4.88% | +14.71% | +2.83% |
+| Q1 mean current beside the blocker, from idle | blocker | +7.05% | +4.16% | +3.19% | +4.65% | +14.14% | +2.72% |
 
 What it costs:
 
 | figure | bench | tt, replica | tt, resistor | ss_hot, replica | ss_hot, resistor | ff_cold, replica | ff_cold, resistor |
 |---|---|---|---|---|---|---|---|
-| NF, worst in band (dB) | noise | 1.84 | 1.82 | 2.64 | 3.15 | 1.23 | 1.07 |
+| NF, worst in band (dB) | noise | 1.83 | 1.80 | 2.63 | 3.12 | 1.22 | 1.06 |
 | supply power at idle (mW) | compression | 11.45 | 12.01 | 10.34 | 6.48 | 11.89 | 23.15 |
-| S21 at 6.985 GHz (dB) | sp | 14.27 | 14.28 | 12.81 | 9.81 | 15.35 | 17.19 |
-| S11, worst in band (dB) | sp | -14.35 | -14.30 | -11.14 | -7.43 | -15.23 | -11.65 |
+| S21 at 6.985 GHz (dB) | sp | 14.85 | 14.87 | 13.30 | 10.31 | 16.09 | 17.96 |
+| S11, worst in band (dB) | sp | -14.21 | -14.17 | -11.05 | -7.39 | -15.13 | -11.65 |
 
 | block | area | how |
 |---|---|---|
@@ -77,8 +77,8 @@ At tt, where both designs idle at the same current, the comparison is like for l
 loop keeps the gain drop at -19 dBm at 0.10 dB against 0.23 dB, moves iP1dB from -12.0 dBm to above
 the end of the sweep at -9 dBm, and halves the desensitisation by a -19 dBm blocker 160 MHz away
 (0.09 dB against 0.20 dB). The mechanism shows in Q1's mean current, which rises by 7.4% under a
--19 dBm tone with the stiff feed and by 4.3% through the isolation resistor. In return the replica
-loop costs 0.025 dB of noise at tt, because Rfeed alone shunts b1 at RF where the resistor feed puts
+-19 dBm tone with the stiff feed and by 4.35% through the isolation resistor. In return the replica
+loop costs 0.03 dB of noise at tt, because Rfeed alone shunts b1 at RF where the resistor feed puts
 Riso and the diode behind it, and about 66,000 um2 of area, most of it the 60 pF of Cc. Its supply
 power is 0.56 mW lower at tt, which is about what the unused Q3 and Q4 branch draws in the resistor
 feed (0.66 mW by the estimate above), so the two cost about the same power.
@@ -87,16 +87,16 @@ At the other corners the resistor feed loses its operating point. Its idle curre
 ss_hot and 10.6 mA at ff_cold, because the drop of the base current across Rfeed and the feed
 changes with beta. From the modelfit bench's figures (Ic1 / beta times Rfeed plus the feed's
 resistance) it is 20 mV at ff_cold, 41 mV at tt and 65 mV at ss_hot. The resistor feed then misses
-the specification's S21, S11 and transient gain rows at ss_hot (S21 9.81 dB, S11 -7.43 dB) and
+the specification's S21, S11 and transient gain rows at ss_hot (S21 10.31 dB, S11 -7.39 dB) and
 draws 23.15 mW at ff_cold, where the specification allows 13 mW at tt, while the replica loop holds Ic1 within 4% of tt at both corners. Its iP1dB is
 still lower than the replica loop's at every corner, and at ff_cold it draws twice the current for
 it.
 
 The large bench measures over 20 to 30 ns from the start of the tone, where the resistor feed has
-not finished settling (it reads 14.055 dB at -19 dBm and tt, the settled sweep 14.046 dB). Its gain change from -40 to -19 dBm
+not finished settling (it reads 14.649 dB at -19 dBm and tt, the settled sweep 14.640 dB). Its gain change from -40 to -19 dBm
 (0.22 dB at tt, against 0.23 dB settled) is therefore kept out of the tables above. Its Vce figures
-stay inside the specification's rows for both feeds (largest 1.48 V at ff_cold with the resistor
-feed, smallest 0.59 V).
+stay inside the specification's rows for both feeds (largest 1.54 V and smallest 0.46 V, both at
+ff_cold with the resistor feed).
 
 ## The model
 
@@ -107,21 +107,21 @@ the resistor feed was not run, so its column has no transistor figure.
 
 | figure | corner | replica, transistors | replica, model | resistor, transistors | resistor, model |
 |---|---|---|---|---|---|
-| settled gain at -19 dBm (dB) | tt | 14.16 | 14.17 | 14.05 | 14.08 |
-| settled gain at -19 dBm (dB) | ss_hot | 12.64 | 12.67 | 9.45 | 9.52 |
-| settled gain at -19 dBm (dB) | ff_cold | 15.33 | 15.31 | 17.10 | 17.11 |
-| iP1dB (dBm) | tt | above -9 | -6.08 | -11.96 | -10.75 |
-| iP1dB (dBm) | ss_hot | -10.78 | -9.19 | -13.91 | -12.51 |
-| iP1dB (dBm) | ff_cold | above -9 | -5.96 | -10.27 | -9.24 |
-| IIP3 (dBm) | tt | -0.08 | -1.47 | not run | -2.83 |
-| IIP3 (dBm) | ss_hot | -1.99 | -1.59 | not run | -4.95 |
-| IIP3 (dBm) | ff_cold | +3.78 | -2.25 | not run | +1.35 |
+| settled gain at -19 dBm (dB) | tt | 14.74 | 14.75 | 14.64 | 14.67 |
+| settled gain at -19 dBm (dB) | ss_hot | 13.12 | 13.15 | 9.95 | 10.02 |
+| settled gain at -19 dBm (dB) | ff_cold | 16.06 | 16.05 | 17.86 | 17.87 |
+| iP1dB (dBm) | tt | above -9 | -7.57 | -11.97 | -10.76 |
+| iP1dB (dBm) | ss_hot | -10.86 | -9.20 | -13.90 | -12.51 |
+| iP1dB (dBm) | ff_cold | above -9 | -7.83 | -11.42 | -10.77 |
+| IIP3 (dBm) | tt | -0.16 | -1.46 | not run | -2.84 |
+| IIP3 (dBm) | ss_hot | -2.05 | -1.59 | not run | -4.94 |
+| IIP3 (dBm) | ff_cold | +3.63 | -2.25 | not run | +1.34 |
 
 The replica's transistor IIP3 comes from `make linearity` (doc/linearity.md). The model's gain at
 -19 dBm lies within 0.07 dB of the transistors for both feeds at every corner, with the replica loop
-0.09 dB ahead at tt against 0.11 dB on transistors. It places the resistor feed's iP1dB 4.7 dB below
-the replica loop's at tt, 3.3 dB at ss_hot and 3.3 dB at ff_cold, and where the transistors reach
-their iP1dB the model is 1.0 to 1.6 dB above them, so it slightly understates what the resistor feed
+0.08 dB ahead at tt against 0.10 dB on transistors. It places the resistor feed's iP1dB 3.2 dB below
+the replica loop's at tt, 3.3 dB at ss_hot and 2.9 dB at ff_cold, and where the transistors reach
+their iP1dB the model is 0.7 to 1.7 dB above them, so it slightly understates what the resistor feed
 loses.
 
 ## How it is measured
@@ -129,8 +129,8 @@ loses.
 Each RF figure is taken once Q1's mean current has stopped moving. The compression bench
 (benches/linearity/compression.sp) runs each of its levels (-40, -25, -19, -16, -14, -12, -10 and
 -9 dBm at 6.985 GHz) for 490 periods from the operating point and requires the mean of Le's DC
-current over periods 350 to 420 and 420 to 490 to agree within 0.1%. The largest drift was 0.016%
-(replica) and 0.035% (resistor) at tt, and 0.044% anywhere. The blocker bench
+current over periods 350 to 420 and 420 to 490 to agree within 0.1%. The largest drift was 0.033%
+(replica) and 0.041% (resistor) at tt, and 0.044% anywhere. The blocker bench
 (benches/plain/blocker.sp) puts a -50 dBm wanted tone at 6.985 GHz in series with a -19 dBm blocker
 at 7.145 GHz. Each run lasts ten beats of 6.25 ns, the same 0.1% test compares beats 6 to 8 with 8
 to 10, and all mixing products up to third order are fitted together over the last two beats. The
