@@ -39,6 +39,7 @@ says extracted.
 | The loop bench's copy of the top cell still held the in and c2 wire estimates after they left spice/onelna.spice (tests/test_loop_bench.py failed). | The bench repeats the top cell line for line, and the copy was not edited with it. | The estimates came out of benches/loop.sp too. |
 | The startup post found no icore vector in its raw file. | icore, taken straight from a resistor current, was written as i(icore). | The bench sets icore to a plain vector before it writes the file. |
 | The lead stability reruns stopped with 'incomplete or empty netlist'. | A deck run by hand outside signoff did not load the kit's OSDI MOS models. | The rerun copies the kit's .spiceinit beside each deck and sets PDK. |
+| `make crossings` stopped at every crossing with 'row s21_supply appears twice'. | The supply rows are judged at five supply leads each, and the reader kept one figure a row. | The reader keys each figure by row and place, and every row with leads of its own is judged at each of them and must have a figure at every one. |
 
 ## Layout and extraction
 
