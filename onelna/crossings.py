@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onelna import bounds_text
+from onelna.runs import RunError, parse_where
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/onelna.toml"
@@ -168,8 +169,12 @@ def read_values(path):
 
 def own_settings(row, where):
     """The settings of WHERE that belong to the row's own at, as Row.conditions writes them."""
+    try:
+        _, _, conditions = parse_where(where)
+    except RunError as error:
+        raise CrossingError(str(error)) from error
     names = {name for name, _ in row.at}
-    return " ".join(sorted(word for word in where.split()[1:] if word.split("=", 1)[0] in names))
+    return " ".join(f"{name}={value}" for name, value in sorted(conditions.items()) if name in names)
 
 
 def judge(rows, values, view):
