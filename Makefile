@@ -7,7 +7,7 @@ PYTHON  ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup build layout pytest latchup signoff test crossings lead-stab layout-png clean
+.PHONY: all setup build layout rtl pytest latchup signoff test crossings lead-stab layout-png clean
 
 # every bench at tt
 all: build
@@ -22,9 +22,18 @@ build/.requirements: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-build: setup layout
+build: setup layout rtl
 	$(PYTHON) -m compileall -q onelna
 	sh tests/cases/make_cases.sh
+
+# lna_ctrl for ngspice's d_cosim, with the kit's clock gate
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+rtl: build/rtl/lna_ctrl_cosim.vvp
+
+build/rtl/lna_ctrl_cosim.vvp: rtl/lna_ctrl_cosim.sv rtl/lna_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v \
+	    2> build/rtl/lna_ctrl_cosim.log || { cat build/rtl/lna_ctrl_cosim.log; exit 1; }
 
 layout: $(CELLS:%=build/layout/%.gds)
 

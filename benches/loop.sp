@@ -7,21 +7,32 @@ onelna replica bias loop, broken at vb1
 * of spice/onelna.spice line for line, coil parameters included, with vb1 split
 * at the port between lna_bias (vb1_bias) and lna_core (vb1_core). Keep it in
 * step with that file.
-.subckt onelna_loop rfin rfout vdd vss pd vb1_bias vb1_core
+.subckt onelna_loop rfin rfout vdd vss pd vdd_d core_off sw_on pd_lv vb1_bias vb1_core
 
 xlb rfin in vss lna_coil l={lb_l} q={lb_q} cturn={lb_cturn}
 xle e1 vss vss lna_coil l={le_l} q={le_q} cturn={le_cturn}
 xlc vrf c2 vss lna_coil l={lc_l} q={lc_q} cturn={lc_cturn}
 
 xcore in e1 c2 rfout vb1_core vb2 vc3 vdd vrf vss lna_core
-xbias vdd vss pd vb1_bias vb2 vc3 lna_bias
+xbias vdd vss bias_pd vb1_bias vb2 vc3 lna_bias
+
+* bypass mode
+xshift vdd vdd_d vss pd core_off sw_on bias_pd sw sw_b pd_lv lna_shift
+xbyp in rfout lbyp_a lbyp_b sw sw_b vdd vss lna_bypass
+xlbyp lbyp_a lbyp_b vss lna_coil l={lbyp_l} q={lbyp_q} cturn={lbyp_cturn}
+
+* bypass lines, estimates
+cw_byp_in in vss 5f
+cw_byp_out rfout vss 5f
+cw_byp_la lbyp_a vss 5f
+cw_byp_lb lbyp_b vss 5f
 
 * vb1 line between the cells, an estimate
 * The wiring inside lna_core and lna_bias comes from their extracted netlists.
 cw_vb1 vb1_bias vss 10f
 .ends onelna_loop
 
-xdut rfin rfout vdd 0 pd vb1_bias vb1_core onelna_loop
+xdut rfin rfout vdd 0 pd vdd_d core_off sw_on pd_lv vb1_bias vb1_core onelna_loop
 
 * Middlebrook double injection: a series voltage source and a shunt current
 * source at the break, each driven in its own .ac run
@@ -36,6 +47,14 @@ rsup vsup_l vdd 0.1
 * pd held low
 vpd pd_src 0 0
 rpd pd_src pd 1k
+
+* logic supply and the sequencer's outputs, held in the gain mode
+vlogic vdd_d 0 {vdd_d}
+vcore_off core_off_src 0 0
+rcore_off core_off_src core_off 1k
+vsw_on sw_on_src 0 0
+rsw_on sw_on_src sw_on 1k
+cpd_lv pd_lv 0 20f
 
 * ports and pads
 vin rf_src 0 0

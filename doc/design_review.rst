@@ -238,3 +238,67 @@ five corners.
        that the gain peaks at 6.1 to 6.9 GHz.
      - row peak_excess (stab bench, largest S21 from 10 MHz to 40 GHz less S21 at 6.985 GHz, lsup 1 pH,
        0.3 and 2 nH)
+
+Review of the bypass plan
+-------------------------
+
+The bypass mode's plan was read against the specification, the kit's cards and the netlists of the
+extracted core, by hand analysis and a short search over lumped values. Nothing was simulated. Each
+finding below held for the plan as it stood, and each is covered by a row of signoff/onelna.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - With Q1 off, the core at in is about 1.8 - j55 ohm (+j18 mS), while a match at rfin behind Lb
+       needs about 10.4 + j10.0 mS there. A path of switches, resistors and capacitors alone gave at
+       best S21 of -6.96 dB at S11 of -8.0 dB with nothing else at in, and -7.4 dB with 30 fF of switch
+       and plate capacitance. Joining at rfin is worse, and the off output network takes about half
+       of the bypass power.
+     - blocker
+     - A fourth lumped coil Lbyp behind the input switch supplies the inductive susceptance. Output
+       isolation is decided with numbers in the design notes.
+     - rows byp_s21, byp_s11 and byp_s22 (sp_byp bench)
+   * - B2
+     - t_down was to come from turn-on times (16 cycles), which put byp rising to ready near 0.5 us
+       against 0.3 us. The turn-off, the pull-down of vb1 until Q1 carries under 1% of idle, is
+       about 50 to 80 ns by hand, and no bench measured it.
+     - major
+     - The off bench measures the turn-off at every corner, t_down is set from it and t_wake from the
+       start-up after a long bypass, and byp rising to ready is budgeted in cycles.
+     - rows t_off (off bench), t_byp and t_gain (mode bench)
+   * - B3
+     - The overlap rule lived only in lna_ctrl on vdd_d. With vdd_d absent, ramping or decaying, the
+       level shifters keep or pick any state, and a 1 ms decay leaves a window of 25 to 40 us with
+       the path closed around 14 dB of gain.
+     - major
+     - lna_shift gates both control lines in the vdd domain with a vdd_d presence detector, holds
+       the bias off while the switch is closed, and lets the switch close only a fixed delay after
+       the bias turned off.
+     - row overlap (supply_seq bench) and row overlap_mode (mode bench)
+   * - B4
+     - With sw_on high as vdd ramps, a thin-oxide switch whose channel is biased through large
+       resistors into DC blocks sees a gate-source voltage near 1.89 V for 0.1 to 0.4 us, past its
+       rating.
+     - major
+     - The switches are sg13_hv devices, whose gate oxide takes the whole supply, with their channels
+       at 0 V DC, so no bias has to settle before they may close.
+     - row vg_max (supply_seq bench)
+   * - B5
+     - The mode bench as planned, 2.1 to 2.5 us of transient with a tone at a 1 ps step, would take
+       40 to 58 minutes a corner on the extracted LNA.
+     - major
+     - The mode bench runs at a 1 ns step without a tone at every corner. The tone's overshoot at the
+       mode changes goes to a bench of its own at tt, and the bypass circuit's fault aims at sp_byp.
+     - .ci/run's printed time; rows t_byp, t_gain, ic1_ready and ipeak (mode bench)
+
+Two minor findings were fixed as well. The stock flow's core margin and ring would have made lna_ctrl
+about 6,900 um2 against 5,000, so it gets a ringless grid and a small margin. d_cosim draws no supply
+current, so lna_ctrl's leakage is to come from the flow's power report, and the power_byp bench's
+vdd_d figure covers lna_shift alone.

@@ -47,7 +47,7 @@ MAIN = (
     Line("s11", "S11, worst in band"),
     Line("s22", "S22, worst in band"),
     Line("main", "gain, -40 dBm tone"),
-    Line("gain_m19_db", "gain, -19 dBm tone", bench="large"),
+    Line("gain_large_db", "gain, -19 dBm tone", bench="large"),
     Line("gain_m19", "gain change, -40 to -19 dBm"),
     Line("power", "supply power, idle"),
     Line("vce_all_stretch", "largest Vce, -19 dBm tone"),

@@ -1,4 +1,4 @@
-"""Post step of the large bench: tone gain at -40 and -19 dBm and cascode Vce swing."""
+"""Post step of the large benches: tone gain at -40 dBm and a large level, and cascode Vce swing."""
 
 import argparse
 
@@ -64,31 +64,37 @@ def read_record(path, names):
     return data
 
 
-def measure(small_path, large_path, frequency, first_period, last_period, z0=50.0):
+def measure(small_path, large_path, frequency, first_period, last_period, z0=50.0,
+            large_dbm=PIN_LARGE_DBM, with_vce=True):
     if not 0 <= first_period < last_period:
         raise MeasurementError(f"bad period window {first_period} to {last_period}")
     t_start = first_period / frequency
     t_stop = last_period / frequency
 
-    small = read_record(small_path, [SOURCE, OUTPUT])
-    large = read_record(large_path, [SOURCE, OUTPUT, Q1_COLLECTOR, Q1_EMITTER, Q2_COLLECTOR])
+    names = [SOURCE, OUTPUT]
+    small = read_record(small_path, names)
+    if with_vce:
+        names = names + [Q1_COLLECTOR, Q1_EMITTER, Q2_COLLECTOR]
+    large = read_record(large_path, names)
 
     gain_small = tone_gain(small, frequency, t_start, t_stop, PIN_SMALL_DBM, z0)
-    gain_large = tone_gain(large, frequency, t_start, t_stop, PIN_LARGE_DBM, z0)
-    vce_max, vce_min = vce_extremes(large, t_start, t_stop)
-    return {
+    gain_large = tone_gain(large, frequency, t_start, t_stop, large_dbm, z0)
+    result = {
         "gain_db": gain_small,
-        "gain_m19_db": gain_large,
+        "gain_large_db": gain_large,
         "gain_delta_db": abs(gain_small - gain_large),
-        "vce_max_v": vce_max,
-        "vce_min_v": vce_min,
     }
+    if with_vce:
+        result["vce_max_v"], result["vce_min_v"] = vce_extremes(large, t_start, t_stop)
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onelna.large")
     parser.add_argument("--m40", required=True, help="raw file of the -40 dBm transient")
-    parser.add_argument("--m19", required=True, help="raw file of the -19 dBm transient")
+    parser.add_argument("--m19", "--large", dest="large", required=True, help="raw file of the large-tone transient")
+    parser.add_argument("--large-dbm", type=float, default=PIN_LARGE_DBM, help="its available power, dBm")
+    parser.add_argument("--no-vce", dest="vce", action="store_false", help="no cascode Vce figures")
     parser.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
     parser.add_argument(
         "--periods", type=int, nargs=2, required=True, metavar=("FIRST", "LAST"),
@@ -97,9 +103,9 @@ def main(argv=None):
     parser.add_argument("--z0", type=float, default=50.0)
     args = parser.parse_args(argv)
 
-    result = measure(resolve(args.m40), resolve(args.m19), args.freq, *args.periods, z0=args.z0)
-    names = ("gain_db", "gain_m19_db", "gain_delta_db", "vce_max_v", "vce_min_v")
-    return [figure(name, result[name]) for name in names]
+    result = measure(resolve(args.m40), resolve(args.large), args.freq, *args.periods, z0=args.z0,
+                     large_dbm=args.large_dbm, with_vce=args.vce)
+    return [figure(name, value) for name, value in result.items()]
 
 
 if __name__ == "__main__":

@@ -43,22 +43,43 @@ def band_figures(frequency, inoise, rs, low, high):
     return {"nf_db": float(np.max(nf)), "nf_mid_db": float(nf[np.argmin(np.abs(band - centre))])}
 
 
+def band_cost(frequency, inoise, reference, rs, low, high):
+    """Largest NF rise in [low, high] of INOISE over REFERENCE, at the same frequencies."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"{np.count_nonzero(inside)} noise point(s) within the band, need 2 or more")
+    rise = noise_figure_db(np.asarray(inoise)[inside], rs) - noise_figure_db(np.asarray(reference)[inside], rs)
+    return float(np.max(rise))
+
+
+def read_density(path):
+    data = vectors(resolve(path), ["frequency", "inoise_spectrum"])
+    inoise = data["inoise_spectrum"]
+    if np.iscomplexobj(inoise):
+        if np.any(np.imag(inoise) != 0):
+            raise MeasurementError(f"{path}: inoise_spectrum is complex, expected a real density")
+        inoise = np.real(inoise)
+    return np.real(data["frequency"]), inoise
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onelna.noisefig")
     parser.add_argument("raw", help="raw file holding frequency and inoise_spectrum")
     parser.add_argument("--rs", type=float, required=True, help="source resistance, ohm")
     parser.add_argument("--band", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
+    parser.add_argument("--reference", help="the same for a reference circuit, for nf_cost_db")
     args = parser.parse_args(argv)
 
-    data = vectors(resolve(args.raw), ["frequency", "inoise_spectrum"])
-    frequency = np.real(data["frequency"])
-    inoise = data["inoise_spectrum"]
-    if np.iscomplexobj(inoise):
-        if np.any(np.imag(inoise) != 0):
-            raise MeasurementError("inoise_spectrum is complex, expected a real density")
-        inoise = np.real(inoise)
+    frequency, inoise = read_density(args.raw)
     result = band_figures(frequency, inoise, args.rs, *args.band)
-    return [figure("nf_db", result["nf_db"]), figure("nf_mid_db", result["nf_mid_db"])]
+    lines = [figure("nf_db", result["nf_db"]), figure("nf_mid_db", result["nf_mid_db"])]
+    if args.reference:
+        reference_frequency, reference = read_density(args.reference)
+        if reference_frequency.shape != frequency.shape or np.any(reference_frequency != frequency):
+            raise MeasurementError(f"{args.reference} is not on the frequencies of {args.raw}")
+        lines.append(figure("nf_cost_db", band_cost(frequency, inoise, reference, args.rs, *args.band)))
+    return lines
 
 
 if __name__ == "__main__":

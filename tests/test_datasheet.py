@@ -182,7 +182,7 @@ def make_run(folder, view, specs, offset=0.0, model=False):
             elif bench == "startup":
                 write_tran(path / "startup.raw", time, {"icore": np.where(time > 1e-6, 5.5e-3, 0.0)})
             elif bench == "large":
-                (path / "post.log").write_text(f"gain_db = 14.0\ngain_m19_db = {13.9 + offset!r}\n")
+                (path / "post.log").write_text(f"gain_db = 14.0\ngain_large_db = {13.9 + offset!r}\n")
 
     (folder / "command.txt").write_text(f"{' '.join(view.command)}\nexit {0 if view.own_corners else 1}\n")
     if view.own_corners:

@@ -57,7 +57,7 @@ def test_known_gains_and_vce(tmp_path):
     write_records(tmp_path)
     result = run_measure(tmp_path)
     assert result["gain_db"] == pytest.approx(12.0, abs=1e-3)
-    assert result["gain_m19_db"] == pytest.approx(11.4, abs=1e-3)
+    assert result["gain_large_db"] == pytest.approx(11.4, abs=1e-3)
     assert result["gain_delta_db"] == pytest.approx(0.6, abs=2e-3)
     assert result["vce_max_v"] == pytest.approx(1.3, abs=1e-4)
     assert result["vce_min_v"] == pytest.approx(0.5, abs=1e-4)
@@ -100,7 +100,7 @@ def test_cli(tmp_path, cli):
     run = cli("large", *ARGS, signoff_dir=tmp_path)
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
-    assert list(printed) == ["gain_db", "gain_m19_db", "gain_delta_db", "vce_max_v", "vce_min_v"]
+    assert list(printed) == ["gain_db", "gain_large_db", "gain_delta_db", "vce_max_v", "vce_min_v"]
     assert printed["gain_db"] == pytest.approx(12.0, abs=1e-3)
 
 
@@ -126,3 +126,25 @@ def test_cli_fails_on_missing_file(tmp_path, cli):
     run = cli("large", *ARGS, signoff_dir=tmp_path)
     assert run.returncode != 0 and run.stdout == ""
     assert "large_m40.raw" in run.stderr
+
+
+def test_bypass_level_without_vce(tmp_path, cli):
+    vs_p5 = np.sqrt(8 * 50 * 1e-3 * 10**0.5)
+    write_records(tmp_path, gain_m40=-5.0, gain_m19=-5.6, vs=(VS_M40, vs_p5))
+    args = ("--m40", "large_m40.raw", "--large", "large_m19.raw", "--large-dbm", 5, "--no-vce",
+            "--freq", FREQUENCY, "--periods", 10, 30)
+    run = cli("large", *args, signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    assert list(printed) == ["gain_db", "gain_large_db", "gain_delta_db"]
+    assert printed["gain_large_db"] == pytest.approx(-5.6, abs=1e-3)
+    assert printed["gain_delta_db"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_bypass_level_must_match_the_record(tmp_path, cli):
+    write_records(tmp_path)
+    args = ("--m40", "large_m40.raw", "--large", "large_m19.raw", "--large-dbm", 5, "--no-vce",
+            "--freq", FREQUENCY, "--periods", 10, 30)
+    run = cli("large", *args, signoff_dir=tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "5 dBm" in run.stderr

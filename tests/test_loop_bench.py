@@ -28,3 +28,11 @@ def test_loop_bench_splits_vb1_between_the_blocks():
     copy = {line[0]: line for line in subcircuit_body(ROOT / "benches/loop.sp", "onelna_loop")}
     assert "vb1_core" in copy["xcore"] and "vb1_bias" not in copy["xcore"]
     assert "vb1_bias" in copy["xbias"] and "vb1_core" not in copy["xbias"]
+
+
+def test_cost_reference_is_the_top_cell_without_its_bypass_path():
+    top = subcircuit_body(ROOT / "spice/onelna.spice", "onelna")
+    twin = subcircuit_body(ROOT / "benches/onelna_nobyp.spice", "onelna_nobyp")
+    bypass = [line for line in top if line[0].startswith(("xbyp", "xlbyp", "cw_byp"))]
+    assert len(bypass) == 6
+    assert sorted(twin) == sorted(line for line in top if line not in bypass)

@@ -47,7 +47,7 @@ def test_top_is_the_top_cell_laid_out_flat():
     words = [line.split() for line in top]
     assert not any("vss" in line for line in words)
     bias = [line for line in words if line[0] == "xbias"]
-    assert bias == [["xbias", "vdd", "0", "pd", "vb1", "vb2", "vc3", "lna_bias_plain"]]
+    assert bias == [["xbias", "vdd", "0", "bias_pd", "vb1", "vb2", "vc3", "lna_bias_plain"]]
     assert ["xcore", "in", "e1", "c2", "rfout", "vb1", "vb2", "vc3", "vdd", "vrf", "0", "lna_core"] in words
 
 

@@ -100,3 +100,43 @@ def test_cli_fails_on_garbled_file(tmp_path, cli):
     run = cli("noisefig", path, "--rs", 50, "--band", 6.905e9, 7.065e9)
     assert run.returncode != 0 and run.stdout == ""
     assert "truncated" in run.stderr
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cost_is_the_largest_rise_in_either_order(tmp_path, cli, order):
+    frequency = np.linspace(6.9e9, 7.07e9, 5)
+    reference = np.array([2.0, 2.0, 2.0, 2.0, 2.0])
+    rises = [np.array([0.05, 0.15, 0.1, 0.3, 0.02]), np.array([0.02, 0.3, 0.1, 0.15, 0.05])][order[0]]
+    write_noise(tmp_path / "noise.raw", frequency, density_for_nf(reference + rises))
+    write_noise(tmp_path / "noise_ref.raw", frequency, density_for_nf(reference))
+    run = cli("noisefig", "noise.raw", "--rs", 50, "--band", 6.905e9, 7.065e9, "--reference", "noise_ref.raw",
+              signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    # the 6.9 and 7.07 GHz points lie outside the band
+    assert figures(run.stdout)["nf_cost_db"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_cost_has_a_sign(tmp_path, cli):
+    frequency = np.linspace(6.91e9, 7.06e9, 5)
+    write_noise(tmp_path / "noise.raw", frequency, density_for_nf(np.full(5, 2.0)))
+    write_noise(tmp_path / "noise_ref.raw", frequency, density_for_nf(np.full(5, 2.4)))
+    run = cli("noisefig", "noise.raw", "--rs", 50, "--band", 6.905e9, 7.065e9, "--reference", "noise_ref.raw",
+              signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["nf_cost_db"] == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_cost_fails_on_other_frequencies(tmp_path, cli):
+    write_noise(tmp_path / "noise.raw", np.linspace(6.91e9, 7.06e9, 5), density_for_nf(np.full(5, 2.0)))
+    write_noise(tmp_path / "noise_ref.raw", np.linspace(6.91e9, 7.06e9, 6), density_for_nf(np.full(6, 2.0)))
+    run = cli("noisefig", "noise.raw", "--rs", 50, "--band", 6.905e9, 7.065e9, "--reference", "noise_ref.raw",
+              signoff_dir=tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+
+
+def test_cost_fails_on_a_missing_reference(tmp_path, cli):
+    write_noise(tmp_path / "noise.raw", np.linspace(6.91e9, 7.06e9, 5), density_for_nf(np.full(5, 2.0)))
+    run = cli("noisefig", "noise.raw", "--rs", 50, "--band", 6.905e9, 7.065e9, "--reference", "noise_ref.raw",
+              signoff_dir=tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "noise_ref.raw" in run.stderr

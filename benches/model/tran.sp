@@ -13,6 +13,14 @@ rsup vsup_l vdd 0.1
 vpd pd_src 0 pulse(0 {vdd} 1 1n 1n 1 2)
 rpd pd_src pd 1k
 
+* logic supply and the sequencer's outputs, held in the gain mode
+vlogic vdd_d 0 {vdd_d}
+vcore_off core_off_src 0 0
+rcore_off core_off_src core_off 1k
+vsw_on sw_on_src 0 0
+rsw_on sw_on_src sw_on 1k
+cpd_lv pd_lv 0 20f
+
 * ports and pads, open-circuit source amplitude for -40 dBm from 50 ohm
 vrf src 0 sin(0 @VS_SMALL@ @FREQ@)
 rsrc src rfin 50

@@ -3,7 +3,7 @@ onelna desensitisation by an adjacent-channel blocker
 .include spice/onelna.spice
 .include spice/lna_coil.spice
 
-xdut rfin rfout vdd 0 pd onelna
+xdut rfin rfout vdd 0 pd vdd_d core_off sw_on pd_lv onelna
 
 * supply
 vsup vsup 0 {vdd}
@@ -13,6 +13,14 @@ rsup vsup_l vdd 0.1
 * pd held low, the edge lies past the run
 vpd pd_src 0 pulse(0 {vdd} 1 1n 1n 1 2)
 rpd pd_src pd 1k
+
+* logic supply and the sequencer's outputs, held in the gain mode
+vlogic vdd_d 0 {vdd_d}
+vcore_off core_off_src 0 0
+rcore_off core_off_src core_off 1k
+vsw_on sw_on_src 0 0
+rsw_on sw_on_src sw_on 1k
+cpd_lv pd_lv 0 20f
 
 * wanted tone at -50 dBm, blocker in series, both behind 50 ohm
 vwanted src mid sin(0 0 6.985e9)
