@@ -70,17 +70,33 @@ let icore = @r.xdut.xle.rdc[i]
 settype notype icore
 write supply.raw icore v(vdd) v(xdut.sw) v(xdut.xbyp.g1) v(xdut.xbyp.n1) v(xdut.lbyp_a) v(xdut.xbyp.g2) v(xdut.xbyp.n2) v(xdut.lbyp_b)
 
-* 2: bypass, vdd_d falls and returns over 1 ms each
-* A 10 ns step, because at 20 ns the run stops where vdd_d_ok switches.
-alter @vlogic[pwl] = [ 0 $logic_value 5u $logic_value 1.005m 0 1.015m 0 2.015m $logic_value ]
-alter @vcore_off[pwl] = [ 0 0 0.5u 0 0.501u $logic_value 5u $logic_value 1.005m 0 1.015m 0 2.015m $logic_value ]
-alter @vsw_on[pwl] = [ 0 0 0.5u 0 0.501u $logic_value 5u $logic_value 1.005m 0 1.015m 0 2.015m $logic_value ]
-tran 10n 2.025m 0 10n
+* 2 and 3: bypass, vdd_d falls and then returns at the slope of a 1 ms ramp
+* The slow part starts 0.12 V beyond the detector's threshold at its worst
+* corner, so each run crosses it at the 1 ms slope without the hundreds of
+* microseconds of nothing before. At a coarser step than 2 ns the run stops
+* where the core changes state.
+let slope = $logic_value / 1e-3
+let fall_end = 5e-6 + 0.9 / slope
+let rise_end = 5e-6 + ($logic_value - 0.8) / slope
+set fall_end = $&fall_end
+set rise_end = $&rise_end
+alter @vlogic[pwl] = [ 0 $logic_value 4u $logic_value 5u 0.9 $fall_end 0 ]
+alter @vcore_off[pwl] = [ 0 0 0.5u 0 0.501u $logic_value 4u $logic_value 5u 0.9 $fall_end 0 ]
+alter @vsw_on[pwl] = [ 0 0 0.5u 0 0.501u $logic_value 4u $logic_value 5u 0.9 $fall_end 0 ]
+tran 2n 0.19m 0 2n
 let icore = @r.xdut.xle.rdc[i]
 settype notype icore
 write supply.raw icore v(vdd) v(xdut.sw) v(xdut.xbyp.g1) v(xdut.xbyp.n1) v(xdut.lbyp_a) v(xdut.xbyp.g2) v(xdut.xbyp.n2) v(xdut.lbyp_b)
 
-* 3: gain, vdd_d falls and returns over 1 us each
+alter @vlogic[pwl] = [ 0 0 4u 0 5u 0.8 $rise_end $logic_value ]
+alter @vcore_off[pwl] = [ 0 0 4u 0 5u 0.8 $rise_end $logic_value ]
+alter @vsw_on[pwl] = [ 0 0 4u 0 5u 0.8 $rise_end $logic_value ]
+tran 2n 0.2m 0 2n
+let icore = @r.xdut.xle.rdc[i]
+settype notype icore
+write supply.raw icore v(vdd) v(xdut.sw) v(xdut.xbyp.g1) v(xdut.xbyp.n1) v(xdut.lbyp_a) v(xdut.xbyp.g2) v(xdut.xbyp.n2) v(xdut.lbyp_b)
+
+* 4: gain, vdd_d falls and returns over 1 us each
 alter @vlogic[pwl] = [ 0 $logic_value 2u $logic_value 3u 0 8u 0 9u $logic_value ]
 alter @vcore_off[pwl] = [ 0 0 1 0 ]
 alter @vsw_on[pwl] = [ 0 0 1 0 ]
@@ -89,7 +105,7 @@ let icore = @r.xdut.xle.rdc[i]
 settype notype icore
 write supply.raw icore v(vdd) v(xdut.sw) v(xdut.xbyp.g1) v(xdut.xbyp.n1) v(xdut.lbyp_a) v(xdut.xbyp.g2) v(xdut.xbyp.n2) v(xdut.lbyp_b)
 
-* 4: gain, core_off and sw_on rise together, as a stuck sequencer would give
+* 5: gain, core_off and sw_on rise together, as a stuck sequencer would give
 alter @vlogic[pwl] = [ 0 $logic_value 1 $logic_value ]
 alter @vcore_off[pwl] = [ 0 0 2u 0 2.001u $logic_value ]
 alter @vsw_on[pwl] = [ 0 0 2u 0 2.001u $logic_value ]
@@ -98,7 +114,7 @@ let icore = @r.xdut.xle.rdc[i]
 settype notype icore
 write supply.raw icore v(vdd) v(xdut.sw) v(xdut.xbyp.g1) v(xdut.xbyp.n1) v(xdut.lbyp_a) v(xdut.xbyp.g2) v(xdut.xbyp.n2) v(xdut.lbyp_b)
 
-* 5 to 8: vdd ramps from 0 in 10 ns and in 1 us, with vdd_d absent and with
+* 6 to 9: vdd ramps from 0 in 10 ns and in 1 us, with vdd_d absent and with
 * the bypass mode asked for
 * Each ramp starts at 100 ns.
 foreach ramp_end 110n 1.1u

@@ -287,8 +287,9 @@ finding below held for the plan as it stood, and each is covered by a row of sig
        resistors into DC blocks sees a gate-source voltage near 1.89 V for 0.1 to 0.4 us, past its
        rating.
      - major
-     - The switches are sg13_hv devices, whose gate oxide takes the whole supply, with their channels
-       at 0 V DC, so no bias has to settle before they may close.
+     - The series switches stay thin oxide, since thick-oxide ones cost too much loss and gain-mode
+       capacitance at 7 GHz. Their channel sits at vdd/3 through rhigh, and lna_shift holds sw low
+       for about 2 us after vdd rises, from an rhigh RC that tracks the channel bias.
      - row vg_max (supply_seq bench)
    * - B5
      - The mode bench as planned, 2.1 to 2.5 us of transient with a tone at a 1 ps step, would take

@@ -2,21 +2,25 @@
 .subckt lna_shift vdd vdd_d vss pd core_off sw_on bias_pd sw sw_b pd_lv
 
 * vdd_d detector
-* 0.7 to 1.7 uA while vdd_d is up and none while it is absent. The long NMOS
-* sets vdd_d_ok to rise at 0.80 to 0.84 V and fall at 0.68 to 0.78 V, and
+* 0.7 to 1.7 uA while vdd_d is up and none while it is absent. vdd_d_ok
+* rises at 0.92 to 0.96 V and falls at 0.72 to 0.78 V over the corners, and
 * rhigh's spread moves the trip the right way, because a low sheet (ff, hot)
 * needs a higher gate to trip.
 xrdet vdd det vss rhigh w=0.5u l=490u
-xmdet det vdd_d vss vss sg13_hv_nmos w=0.5u l=2u
+xmdet det vdd_d ds vss sg13_hv_nmos w=0.5u l=2u
+* 80 kohm in the source lifts the thresholds by about 0.1 V, so vdd_d_ok
+* rises only where the up-shifters can flip their latches outright (0.79 V
+* at ss_cold).
+xrds ds vss vss rhigh w=0.5u l=30u
 
 * Schmitt trigger, det to vdd_d_ok
 * Long input devices limit the current while vdd_d is parked near the trip.
 xmdp1 dp det vdd vdd sg13_hv_pmos w=1u l=2u
 xmdp2 vdd_d_ok det dp vdd sg13_hv_pmos w=1u l=2u
-xmdp3 dp vdd_d_ok vss vdd sg13_hv_pmos w=2u l=0.45u
+xmdp3 dp vdd_d_ok vss vdd sg13_hv_pmos w=0.5u l=0.45u
 xmdn1 dn det vss vss sg13_hv_nmos w=1u l=2u
 xmdn2 vdd_d_ok det dn vss sg13_hv_nmos w=1u l=2u
-xmdn3 dn vdd_d_ok vdd vss sg13_hv_nmos w=2u l=0.45u
+xmdn3 dn vdd_d_ok vdd vss sg13_hv_nmos w=0.5u l=0.45u
 
 * reset of the up-shifters while vdd_d is absent
 * Taken after the Schmitt trigger, not from det, because det rises gradually
@@ -32,14 +36,14 @@ xmsoi_p sw_on_b sw_on vdd_d vdd_d sg13_lv_pmos w=1u l=0.13u
 xmsoi_n sw_on_b sw_on vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * core_off up-shifter
-* Pull-downs 18 times the pull-ups in W/L, because at 1.08 V and -40 C the hv
+* Pull-downs 36 times the pull-ups in W/L, because at 1.08 V and -40 C the hv
 * NMOS has under 0.4 V of overdrive. With vdd_d absent both inputs are low and
 * the latch would float to mid-rail and draw current in its buffer, so ok_n
 * resets it to low.
 xmcop1 co_x co_y vdd vdd sg13_hv_pmos w=0.5u l=1u
 xmcop2 co_y co_x vdd vdd sg13_hv_pmos w=0.5u l=1u
-xmcon1 co_x core_off vss vss sg13_hv_nmos w=4u l=0.45u
-xmcon2 co_y core_off_b vss vss sg13_hv_nmos w=4u l=0.45u
+xmcon1 co_x core_off vss vss sg13_hv_nmos w=8u l=0.45u
+xmcon2 co_y core_off_b vss vss sg13_hv_nmos w=8u l=0.45u
 xmcor co_y ok_n vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmcob_p core_off_h co_x vdd vdd sg13_hv_pmos w=2u l=0.45u
 xmcob_n core_off_h co_x vss vss sg13_hv_nmos w=1u l=0.45u
@@ -47,8 +51,8 @@ xmcob_n core_off_h co_x vss vss sg13_hv_nmos w=1u l=0.45u
 * sw_on up-shifter
 xmsop1 so_x so_y vdd vdd sg13_hv_pmos w=0.5u l=1u
 xmsop2 so_y so_x vdd vdd sg13_hv_pmos w=0.5u l=1u
-xmson1 so_x sw_on vss vss sg13_hv_nmos w=4u l=0.45u
-xmson2 so_y sw_on_b vss vss sg13_hv_nmos w=4u l=0.45u
+xmson1 so_x sw_on vss vss sg13_hv_nmos w=8u l=0.45u
+xmson2 so_y sw_on_b vss vss sg13_hv_nmos w=8u l=0.45u
 xmsor so_y ok_n vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmsob_p sw_on_h so_x vdd vdd sg13_hv_pmos w=2u l=0.45u
 xmsob_n sw_on_h so_x vss vss sg13_hv_nmos w=1u l=0.45u

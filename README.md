@@ -3,7 +3,9 @@
 onelna is a low-noise amplifier hard block on IHP SG13G2 for the 6.905 to 7.065 GHz Wi-Fi 6E channel,
 50 ohm in and 50 ohm out, from one 1.71 to 1.89 V supply over -40 to 85 C. Its input npn13G2 cascode is
 biased from a low-impedance replica loop instead of a large isolation resistor, so a strong adjacent
-channel barely moves its operating point.
+channel barely moves its operating point. For very strong inputs a low-gain bypass mode turns the
+core and its bias off and passes the signal through a switched passive path, sequenced by a small
+logic block on the radio's 1.2 V supply.
 
 ## Block diagram
 
@@ -21,13 +23,21 @@ channel barely moves its operating point.
                    Rrep = 15 Rfeed, Crep ── Q3 (1/15 of Q1) ── Q4 (base vb2) ── vc3 ── Rc ── vdd
                                               Re3 = 15 Rdc(Le)
  pd ── power-down switches: vref and vb2 dividers and tail bias open, vb1, vb2 and tail gate to vss
+
+ bypass mode, beside the core:
+   in ── C1 ── S1 ── Lbyp (2 nH, Q 10) ── S2 ── C2 ── rfout      shunts S3, S4 to vss in the gain mode
+   pd, core_off, sw_on ── lna_shift ── bias_pd (to lna_bias's pd), sw, sw_b (to lna_bypass), pd_lv
+   clk, rst_n, byp, pd_lv ── lna_ctrl (vdd_d, stdcells) ── core_off, sw_on, ready
 ```
 
 | block | file | ports | contents |
 |---|---|---|---|
-| onelna | spice/onelna.spice | rfin rfout vdd vss pd | lna_core, lna_bias, the three coils, the estimated vb1 line between the cells |
+| onelna | spice/onelna.spice | rfin rfout vdd vss pd vdd_d core_off sw_on pd_lv | lna_core, lna_bias, lna_shift, lna_bypass, the four coils, the estimated lines between the cells |
 | lna_core | spice/lna_core.spice, layout/lna_core.py | in e1 c2 out vb1 vb2 vc3 vdd vrf vss | Q1, Q2, replica Q3 and Q4, Cin, Cex, Cout, Rfeed, Rrep, Crep, Re3, Rb2, Cb2, Rdamp, and the local RF ground vrf: Rsup, Cdec, three damped MIM units |
 | lna_bias | spice/lna_bias.spice, layout/lna_bias.py | vdd vss pd vb1 vb2 vc3 | OTA, tail bias, Rc, vref and vb2 dividers, Cc, power-down switches |
+| lna_shift | spice/lna_shift.spice | vdd vdd_d vss pd core_off sw_on bias_pd sw sw_b pd_lv | level shifters up and down, vdd_d presence detector, power-on hold and turn-off delay of the bypass switches |
+| lna_bypass | spice/lna_bypass.spice | a b la lb sw sw_b vdd vss | series switches S1 and S2 (sg13_lv, channel at vdd/3), shunt switches S3 and S4 (sg13_hv), C1, C2, gate resistors, channel bias |
+| lna_ctrl | rtl/lna_ctrl.sv | clk rst_n byp pd_lv core_off sw_on ready | mode sequencer behind the kit's clock gate, two-flop synchronisers on byp and pd_lv |
 | lna_coil | spice/lna_coil.spice | p n vss | lumped coil: DC resistance and an R-L ladder whose Q is the specified one at 6.985 GHz and rises above the band, turn capacitance at each end |
 
 | pin | function |
@@ -35,7 +45,12 @@ channel barely moves its operating point.
 | rfin | RF input, 50 ohm, DC-blocked inside |
 | rfout | RF output, 50 ohm, DC-blocked inside |
 | vdd, vss | supply, 1.71 to 1.89 V |
-| pd | power-down, CMOS level, high turns the bias off and holds both bases low |
+| pd | power-down, 0/vdd CMOS level, high turns the bias off, holds both bases low and opens the bypass path |
+| vdd_d | the radio's 1.2 V logic supply (1.08 to 1.32 V), for lna_ctrl and the low side of lna_shift |
+| clk, rst_n, byp | lna_ctrl's inputs on vdd_d: clock (40 MHz), asynchronous reset (low), bypass request (high) |
+| ready | lna_ctrl's output on vdd_d: the mode asked for on byp has settled |
+
+With vdd_d absent the block is the gain-mode LNA driven by pd alone, and the bypass path stays open.
 
 ## Results
 
@@ -96,10 +111,11 @@ of numbers near 1. It is computed from complex S at full precision. doc/crossing
 benches at the corner crossings, on the schematic and on the extracted view. signoff/pending, which CI
 prints, lists what is still open.
 
-Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, are
+Five planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, are
 caught by `signoff run`: a layout slip in lna_bias (lvs of C), Rfeed drawn in rppd instead of rsil (the
-model row iip3 of A) and the OTA's inputs swapped in lna_bias (row s21 of B). doc/design_notes.md, section Planted
-faults, gives each with its figures.
+model row iip3 of A), the OTA's inputs swapped in lna_bias (row s21 of B), S1 of lna_bypass ten times
+too wide (row s11 of A) and lna_ctrl's down count one cycle short (row ctrl_failures of A).
+doc/design_notes.md, section Planted faults, gives each with its figures.
 
 ## Layout rules
 
@@ -112,13 +128,14 @@ fails above 20 um.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45,
-KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45
+(with its d_cosim and Icarus bridge), Icarus Verilog 13 (`iverilog`, `vvp`; the kit's clock-gate model
+does not run on Icarus 12), KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages once, draws the layouts and runs every bench at tt |
+| `make` | installs the Python packages once, draws the layouts, compiles lna_ctrl for d_cosim and runs every bench at tt |
 | `make test` | the test command: installs the packages once, draws the layouts, builds the test inputs, runs pytest and the substrate-tie check, then `signoff run` on signoff/onelna.toml, signoff/onelna_core.toml and signoff/onelna_bias.toml |
 | `.ci/run` | installs make and the Python packages, runs `make test` and prints its time |
 | `make crossings` | the short benches at the corner crossings, into doc/crossings.md (outside CI) |

@@ -18,7 +18,15 @@ and the view it comes from.
 | rfout | output | RF output, 50 ohm. The DC block (Cout) is inside lna_core. |
 | vdd | supply | 1.71 to 1.89 V, shared by the core (through Rsup), the replica and the bias loop |
 | vss | supply | ground, also the return of Le |
-| pd | input | power-down, CMOS level referred to vdd; high turns the block off |
+| pd | input | power-down, CMOS level referred to vdd; high turns the block off and opens the bypass path |
+| vdd_d | supply | the radio's 1.08 to 1.32 V logic supply, for lna_ctrl and the low side of lna_shift; may be absent |
+| clk | input (vdd_d) | lna_ctrl's clock, 40 MHz |
+| rst_n | input (vdd_d) | lna_ctrl's asynchronous reset, low active |
+| byp | input (vdd_d) | asks for the bypass mode |
+| ready | output (vdd_d) | the mode asked for on byp has settled |
+
+The bypass mode is a first cut and is not yet characterised here. Its design and its figures on the
+transistors are in the design notes, section Bypass mode.
 
 ## Supply and power-down
 
@@ -35,8 +43,8 @@ ground lead of 1 pH). Every figure holds with any supply lead from 1 pH to 2 nH,
 with a shared ground lead of up to 50 pH. The datasheet tables give the wider sweep, section Supply
 and ground, with the largest lead that keeps each figure.
 
-pd drives the power-down switches directly, without an inverter, so it must swing the full supply
-and must never float. With pd high, the vref and vb2 dividers and the OTA's tail bias are opened,
+pd reaches the power-down switches through lna_shift, which ORs it with the bypass mode's requests,
+and it must swing the full supply and never float. With pd high, the vref and vb2 dividers and the OTA's tail bias are opened,
 and vb1, vb2 and the tail gate are pulled to vss, so both bases are held low. With pd low the loop
 starts by itself: Q3 is off, vc3 sits at vdd and the OTA pulls vb1 up until vc3 reaches vref. The
 start-up bench counts the settling of the core current from the end of a 1 us supply ramp and from

@@ -454,9 +454,93 @@ The noise bench takes the same leads. NF moves by less than 0.01 dB between 1 pH
 lead (schematic, tt), so it has no row of its own. The datasheet gives the wider sweep, with the
 largest lead that keeps each figure.
 
+## Bypass mode
+
+For inputs well above -20 dBm the gain mode runs out of room, so the block has a second mode in which
+the core and its bias are off and the signal passes a switched passive path with a fixed loss. This
+is a first cut, sized at tt on the extracted core. lna_shift and lna_bypass are schematics with
+estimated wire loads (5 fF on each line between lna_bypass and the core's pins and on each lead to
+Lbyp), and lna_ctrl is RTL that the benches run in Icarus through ngspice's d_cosim.
+
+### The path
+
+With Q1 off the core at in looks like about 1.5 + j22 mS (extracted, bias off), while a match behind
+Lb needs about 10 + j10 mS there. The path has to add inductive susceptance, which switches,
+resistors and capacitors cannot, so it carries a fourth lumped coil, Lbyp (2 nH, Q 10 at 6.985 GHz,
+the lna_coil model), between its two series switches. C1 (0.73 pF) and C2 (1.95 pF) block DC and,
+with Lbyp, match in to the 25 ohm that rfout presents (the load in parallel with the off output
+network).
+
+| part | size | why |
+|---|---|---|
+| S1, series at in | sg13_lv_nmos 80/0.13 um, 16 fingers | about 10 ohm on; its 30 fF off sets most of the gain mode's cost |
+| S2, series at rfout | sg13_lv_nmos 190/0.13 um, 38 fingers | rfout takes more capacitance than in, so it is wider for less loss |
+| S3, S4, shunts at la and lb | sg13_hv_nmos 20/0.45 um | closed in the gain mode for isolation; sources at vss under a 1.8 V gate |
+| gate resistors | rhigh 0.5 x 20 um, about 60 kohm | the gates follow the RF swing |
+| channel bias | rhigh divider, vch = vdd/3, about 3 uA, fed to n1 and n2 through rhigh | 1.2 V of gate drive on the thin-oxide switches, junctions reverse biased at +5 dBm |
+
+We tried thick-oxide series switches first. sg13_hv measures about 2.2 kohm um on and 0.44 fF/um
+off, so a device with a useful Ron loads in with more capacitance than the gain mode can afford
+(50 fF at in costs 0.28 dB of S21 and a retune of Lb does not recover it). The best hv designs gave
+about -8 dB in bypass and cost the gain mode 1 to 1.5 dB. Thin-oxide switches with the channel at
+vdd/3 reach about 10 ohm at 70 um with 28 fF off.
+
+The off output network (Cout into Lc and Rdamp) is about 50 ohm at rfout and takes half the bypass
+power. Isolating it needs a switch at c2, which is not a port of lna_core and would detune Lc, and
+even with 1 ohm switches the bypass S21 would only reach about -5.2 dB with these coil Q values. So
+there is no output isolation, and the -5 dB goal of the budget is not met.
+
+With the bias off, b1 rests at 0 V through Rfeed and sees the input swing through Cin. At +5 dBm it
+peaks at 0.55 V at tt (large_byp prints b1_peak_v), short of Q1's turn-on.
+
+### lna_shift
+
+lna_shift turns the sequencer's two vdd_d outputs into the vdd-domain controls and holds the overlap
+rule on its own, whatever the logic does:
+
+- bias_pd = pd or (core_off and vdd_d_ok) or sw, so the core bias comes back only after the switches
+  have opened (sw_b is read back).
+- sw = sw_on and core_off and vdd_d_ok and not pd, and it may rise only once the core has been off
+  for a fixed delay (rppd into a 0.6 pF MIM, 60 to 105 ns over the corners) and once the power-on
+  hold has passed.
+- vdd_d_ok comes from an hv NMOS on vdd_d pulling 1.3 Mohm of rhigh, into a Schmitt trigger, about
+  1 uA from vdd. With vdd_d absent the up-shifters' latches are reset low.
+- The power-on hold keeps sw low for about 2 us after vdd rises (rhigh into 1.7 pF of hv gate), long
+  enough for the switches' channel bias to settle, since rhigh sets both.
+- pd_lv is pd shifted down by an hv inverter on vdd_d.
+
+The turn-off that the delay must cover is short. The off bench measures core_off rising to Q1's
+current below 1% of idle at 11 to 26 ns over the corners, against a hand estimate of 50 to 80 ns: the
+2 um pull-down in lna_bias empties Cc faster than estimated. The delay sits above it and below the
+sequencer's t_down, so the switch follows sw_on within a gate delay in a normal mode change.
+
+### lna_ctrl
+
+lna_ctrl keeps its outputs in the state register, so each comes straight from a flop, and it sits
+behind the kit's clock gate (sg13g2_lgcp_1), so that in a settled mode only the two synchronisers
+see the clock. T_DOWN is 6 cycles (150 ns at 40 MHz), at least twice the worst turn-off, and T_WAKE
+is 28 cycles (0.7 us), twice the worst start-up. A map with Yosys onto the typical 1.2 V library
+gave 68 cells. Its self-checking testbench runs 40,000 cycles at each of six seeds and four sets of
+T_DOWN and T_WAKE, with a reference model of the state table, the overlap invariant and the latency
+bound checked every cycle, and the reset test drives unknown inputs into reset. The kit's clock-gate
+model needs Icarus 13, which the command bench checks.
+
+### Simulating the off core
+
+With the core off, e2 sits between two cut-off transistors and the kit's HBT model with self-heating
+gives the operating point a NaN at its first iteration at some corners. The bypass benches add 1 Gohm
+from every node to ground (rshunt), which moves S21 by under 0.003 dB, and large_byp uses gear
+integration. A nodeset at e2 and at the latches of lna_shift made it converge at some corners and
+fail at others, so it was dropped. The mode bench never needs an operating point with the core off,
+and supply_seq starts every case from the gain mode.
+
+### Results
+
+@RESULTS@
+
 ## Planted faults
 
-Three slips a designer could make are planted by patches in tests/faults/, each applied by signoff to
+Five slips a designer could make are planted by patches in tests/faults/, each applied by signoff to
 a copy of the project, and each must turn a passing row or check into a failing one.
 
 | patch | slip | where CI sees it | caught by |
@@ -464,6 +548,8 @@ a copy of the project, and each must turn a passing row or check into a failing 
 | bias_island_via.patch | Via4 left out under the vb1 and vb2 capacitor islands | layout/lna_bias.py, rebuilt by `make layout` | lvs of signoff/onelna_bias.toml |
 | rfeed_rppd.patch | Rfeed drawn and netlisted in rppd instead of rsil, Rrep left in rsil | layout/lna_core.py and spice/lna_core.spice, rebuilt by `make layout` | model row iip3 of signoff/onelna.toml |
 | ota_inputs_swapped.patch | the OTA's inputs swapped | spice/lna_bias.spice, simulated as a schematic by signoff/onelna_core.toml | row s21 of signoff/onelna_core.toml |
+| bypass_s1_wide.patch | S1 of lna_bypass 800 um wide instead of 80 um | spice/lna_bypass.spice, a schematic in every configuration | row s11 of signoff/onelna.toml (gain mode) |
+| ctrl_early_sw.patch | lna_ctrl's down count ends one cycle early | rtl/lna_ctrl.sv, compiled by the ctrl bench | row ctrl_failures of signoff/onelna.toml |
 
 The Rfeed slip was worked on paper before it was planted. The same 0.5 x 143 um bar in rppd is about
 73 kohm instead of 1.9 kohm. The loop holds the replica, not Q1, so the extra 71 kohm carries Ib1 with
@@ -476,6 +562,13 @@ to -14.18 dBm, below the limit at every corner (-10.47 to -14.17 dBm in run A of
 local RF ground). model_agree fails as well (0.85 to 1.97 dB), and
 iP1dB at ss_cold (-19.24 dBm). The OTA slip turns the loop's feedback positive and drives vb1 to a
 rail, and S21 at tt falls to -43 dB.
+
+The wide S1 loads in with about 300 fF in the gain mode. In `signoff sim` of the sp bench on a copy
+with the slip (tt, ss_hot and ff_hot, no mismatch), S11 rose to -6.0, -5.1 and -6.3 dB and S21 fell by
+1.8 to 1.9 dB. A bypass fault aimed at sp_byp itself was tried first (C2 with a dropped digit), but
+the operating point with the core off did not converge at ss_cold in the faulted copy, and a crash is
+no catch. The early down count makes the ctrl bench report 82,000 failures over its seeds and
+parameter sets, all from the overlap check and the reference model.
 
 A first version of the Rfeed fault drew it as ten rsil units. It was caught by iip3 only as long as
 the model left out the harmonics of Q1's current (doc/failures.md, section Model), so it was replaced.

@@ -68,3 +68,14 @@ says extracted.
 | A knee taken across Q2 gave no output limit. | Q2 keeps its current down to about 30 mV of Vce, because its forward collector junction pulls e2 down with c2. | The knee is the c2 voltage at which the cascode current falls to 90% of idle. |
 | The first-sizing decks in benches/feasibility/ no longer ran on the current netlists (a Newton step of the Cex sweep divided by zero, which was not traced further, and the transient took Q1's current as three times that of one instance, which is now a tenth of Q1). | They read the live netlists, which had moved on to ten Q1 instances and fifteen Rrep units. | They were removed from the tree. The design notes cite the commit where they ran. |
 | The planted fault with Rfeed drawn as ten rsil units stopped being caught once the model gained its harmonics: iip3 at ss_cold came to -9.9996 dBm against the -10 dBm limit. | The slip cuts Ic1 to about a third, which costs the held IIP3 about 6.8 dB, and the better model had moved the worst IIP3 from -5.69 to -3.15 dBm. | The fault was replaced by Rfeed drawn in rppd instead of rsil, which takes IIP3 below the limit at every corner (-10.47 to -14.18 dBm). |
+
+## Bypass mode
+
+| what failed | cause | fix |
+|---|---|---|
+| Thick-oxide series switches gave -10 to -7.8 dB in bypass and cost the gain mode 1 to 1.5 dB of S21 (scratch decks, tt, extracted core). | sg13_hv's Ron Coff at 7 GHz: a switch with a useful Ron loads in with more capacitance than the gain mode can afford, and its off drain has a Q of about 8. | Thin-oxide series switches with their channel at vdd/3, and a power-on hold in lna_shift until that bias has settled. |
+| A tuned tank in place of the output switch, and an LC tank isolating in, were both dropped (scratch decks, tt). | The tank's Q was too low: about -8 dB in bypass with 1.5 to 3.5 dB lost in the gain mode, and the tank at in added about 0.45 dB of NF. | The T path with Lbyp between the series switches. |
+| The first lna_shift closed the switch 240 to 415 ns after sw_on, after ready. | Its delay counted from the full request, sw_on included, and was sized for a turn-off estimated at 50 to 80 ns. | The delay counts from the core's turn-off alone and is 0.6 pF instead of 2.4 pF, above the measured turn-off (11 to 26 ns) and below t_down (150 ns). |
+| supply_seq stopped with 'timestep too small' where a 1 ms vdd_d decay crossed 0.72 V. | The up-shifters' reset came from the detector's raw node, which rises gradually as vdd_d decays, and dragged both latches to mid-rail while vdd_d_ok was still high. | The reset is taken after the Schmitt trigger (ok_n), and its feedback devices are 2 um wide so that it snaps. |
+| The bypass benches' operating point failed at one or two corners, a different set with each convergence aid. | With the core off, e2 floats between two cut-off transistors, and the HBT model with self-heating returns NaN at the first iteration. | 1 Gohm from every node to ground (rshunt) in the bypass benches and supply_seq, gear integration in large_byp, and every supply_seq case started from the gain mode. |
+| supply_seq printed "no such variable" and altered nothing after its first case. | Vectors made with let belong to the plot of the run that made them, and the next run starts a new plot. | The supply values are kept as control variables (set). |
