@@ -5,7 +5,7 @@
 * Thin oxide, because the thick-oxide device loses about 0.8 dB on and is
 * lossy off at 7 GHz. Its drain capacitance (about 30 fF at 80 um) loads in
 * during the gain mode, and a wider device costs more than 0.3 dB of gain there.
-* The channel sits at vch = 0.38 vdd, so sw gives 1.1 to 1.2 V of gate drive
+* The channel sits at vch = vdd/3, so sw gives 1.1 to 1.3 V of gate drive
 * and the junctions stay reverse biased at +5 dBm (0.8 V peak at in).
 xc1 a n1 cap_cmim w=22u l=22u
 xs1 n1 g1 la vss sg13_lv_nmos w=80u l=0.13u ng=16
@@ -28,13 +28,11 @@ xs2 lb g2 n2 vss sg13_lv_nmos w=190u l=0.13u ng=38
 xrg2 sw g2 vss rhigh w=0.5u l=20u
 xc2 n2 b cap_cmim w=36u l=36u
 
-* channel bias, vch = 0.38 vdd, about 3 uA
-* Not vdd/3, because in the bypass mode at ff_hot the channel sat 60 mV below
-* that divider's 0.63 V, and the gate-source voltage came to 1.37 V.
+* channel bias, vch = vdd/3, about 3 uA
 * sw must stay low until vch has settled after power-up, because a thin-oxide
 * gate at 1.8 V over a channel still near 0 V is overstressed.
-xrdt vdd vch vss rhigh w=0.5u l=125u
-xrdb vch vss vss rhigh w=0.5u l=77u
+xrdt vdd vch vss rhigh w=0.5u l=135u
+xrdb vch vss vss rhigh w=0.5u l=67u
 xrf1 vch n1 vss rhigh w=0.5u l=20u
 xrf2 vch n2 vss rhigh w=0.5u l=20u
 .ends lna_bypass

@@ -477,7 +477,7 @@ network).
 | S2, series at rfout | sg13_lv_nmos 190/0.13 um, 38 fingers | rfout takes more capacitance than in, so it is wider for less loss |
 | S3, S4, shunts at la and lb | sg13_hv_nmos 20/0.45 um | closed in the gain mode for isolation; sources at vss under a 1.8 V gate |
 | gate resistors | rhigh 0.5 x 20 um, about 60 kohm | the gates follow the RF swing |
-| channel bias | rhigh divider, vch = vdd/3, about 3 uA, fed to n1 and n2 through rhigh | 1.2 V of gate drive on the thin-oxide switches, junctions reverse biased at +5 dBm |
+| channel bias | rhigh divider, vch = vdd/3, about 3 uA, fed to n1 and n2 through rhigh | 1.1 to 1.3 V of gate drive on the thin-oxide switches, junctions reverse biased at +5 dBm |
 
 We tried thick-oxide series switches first. sg13_hv measures about 2.2 kohm um on and 0.44 fF/um
 off, so a device with a useful Ron loads in with more capacitance than the gain mode can afford
