@@ -289,7 +289,7 @@ finding below held for the plan as it stood, and each is covered by a row of sig
      - major
      - The series switches stay thin oxide, since thick-oxide ones cost too much loss and gain-mode
        capacitance at 7 GHz. Their channel sits at vdd/3 through rhigh, and lna_shift holds sw low
-       for about 2 us after vdd rises, from an rhigh RC that tracks the channel bias.
+       for 0.9 to 2.4 us after vdd rises, from an rhigh RC that tracks the channel bias.
      - row vg_max (supply_seq bench)
    * - B5
      - The mode bench as planned, 2.1 to 2.5 us of transient with a tone at a 1 ps step, would take

@@ -88,7 +88,7 @@ xmrn3 rn2 sw_on_h vss vss sg13_hv_nmos w=3u l=0.45u
 * power-on hold of sw
 * The series switches of lna_bypass are thin oxide over a channel that rhigh
 * biases to vdd/3 in about 2 us after vdd rises, and their gates must wait for
-* it. rhigh into 1.7 pF of hv gate trips the Schmitt trigger about 2 us after a
+* it. rhigh into 1.7 pF of hv gate trips the Schmitt trigger 1.2 to 2.4 us after a
 * fast ramp, and tracks the channel bias over corners since both are rhigh.
 * xmpd drains the node when vdd falls, so the next ramp waits again.
 xrpor vdd por_rc vss rhigh w=0.5u l=490u
@@ -115,7 +115,7 @@ xmap_n2 am1 pd_n am2 vss sg13_hv_nmos w=3u l=0.45u
 xmap_n3 am2 por_ok vss vss sg13_hv_nmos w=3u l=0.45u
 
 * bypass delay, RC into a Schmitt trigger
-* rppd and MIM give about 60 ns at ff, 80 ns at tt and 105 ns at ss, above
+* rppd and MIM give 65 ns at ff, 86 ns at tt and 112 ns at ss, above
 * the core's turn-off (11 to 26 ns) and below the sequencer's t_down (150 ns).
 * The RC node is discharged in a few ns when the arm drops, so a new turn-off
 * always waits the whole delay.

@@ -55,61 +55,89 @@ With vdd_d absent the block is the gain-mode LNA driven by pd alone, and the byp
 ## Results
 
 Every row of the specification's limits, from `signoff run signoff/onelna.toml` (run A below) with
-lna_core and lna_bias drawn and extracted and the coils attached, at the five corners tt, ss_cold,
-ss_hot, ff_cold and ff_hot, with 20 fixed-seed mismatch samples at tt where a row asks for them. The
-worst value, its corner and its margin to the limit are given. The model rows come from the `model`
-bench, whose parameters are measured on the same extracted cells at each corner (doc/model.md).
+lna_core and lna_bias drawn and extracted, lna_shift and lna_bypass as schematics with estimated wire
+loads, and the coils attached, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, with 20
+fixed-seed mismatch samples at tt where a row asks for them. The gain-mode benches hold the bypass
+path open. The worst value, its corner and its margin to the limit are given. The model rows come
+from the `model` bench, whose parameters are measured on the same cells at each corner (doc/model.md).
 
 | row | figure | limit | worst | at | margin | view | run |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 6.985 GHz | >= 11 dB | 13.30 dB | ss_hot | 2.30 dB | extracted | A |
-| nf | NF over the band, from .noise | <= 4.0 dB | 2.63 dB | ss_hot | 1.37 dB | extracted | A |
-| s11 | S11 over the band | <= -8 dB | -11.05 dB | ss_hot | 3.05 dB | extracted | A |
+| s21 | S21 at 6.985 GHz | >= 11 dB | 13.04 dB | ss_hot | 2.04 dB | extracted | A |
+| nf | NF over the band, from .noise | <= 4.0 dB | 2.83 dB | ss_hot | 1.17 dB | extracted | A |
+| s11 | S11 over the band | <= -8 dB | -9.26 dB | ss_hot | 1.26 dB | extracted | A |
 | gain_m19 | gain change from -40 to -19 dBm input | <= 1 dB | 0.17 dB | ss_hot | 0.83 dB | extracted | A |
 | ip1db | iP1dB, from the model | >= -19 dBm | -9.20 dBm | ss_hot | 9.80 dB | model, extracted | A |
-| iip3 | IIP3, from the model | >= -10 dBm | -3.14 dBm | ss_cold | 6.86 dB | model, extracted | A |
-| power | supply power at idle | <= 13 mW | 11.45 mW | tt | 1.55 mW | extracted | A |
-| main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.84 dB | tt | 3.84 dB | extracted | A |
-| main | transient gain, -40 dBm tone, loop live | >= 11 dB | 13.29 dB | ss_hot | 2.29 dB | extracted | A |
-| vce_hot | largest Vce at -19 dBm, hot corners | <= 1.6 V | 1.26 V | ff_hot | 0.34 V | extracted | A |
-| vce_cold | smallest Vce at -19 dBm, cold corners | >= 0.4 V | 0.56 V | ff_cold | 0.16 V | extracted | A |
-| stab_k | Rollett K, 10 MHz to 40 GHz | >= 1 | 3.95 | ss_hot | 2.95 | extracted | A |
-| stab_b1 | B1, 10 MHz to 40 GHz | >= 0 | 6.0e-7 | ff_cold | 6.0e-7 | extracted | A |
+| iip3 | IIP3, from the model | >= -10 dBm | -2.96 dBm | ss_cold | 7.04 dB | model, extracted | A |
+| power | supply power at idle | <= 13 mW | 11.46 mW | tt | 1.54 mW | extracted | A |
+| main_typ | transient gain, -40 dBm tone, loop live | >= 11 dB | 14.58 dB | tt | 3.58 dB | extracted | A |
+| main | transient gain, -40 dBm tone, loop live | >= 11 dB | 13.04 dB | ss_hot | 2.04 dB | extracted | A |
+| vce_hot | largest Vce at -19 dBm, hot corners | <= 1.6 V | 1.29 V | ff_hot | 0.31 V | extracted | A |
+| vce_cold | smallest Vce at -19 dBm, cold corners | >= 0.4 V | 0.54 V | ff_cold | 0.14 V | extracted | A |
+| stab_k | Rollett K, 10 MHz to 40 GHz | >= 1 | 4.27 | ff_hot | 3.27 | extracted | A |
+| stab_b1 | B1, 10 MHz to 40 GHz | >= 0 | 0.0026 | ss_cold | 0.0026 | extracted | A |
 | loop_pm | phase margin of the bias loop | >= 45 deg | 65.5 deg | ff_cold | 20.5 deg | extracted | A |
 | startup | settling after supply ramp and pd falling | <= 10 us | 0.35 us | ss_hot | 9.65 us | extracted | A |
-| pd_off | supply current with pd high | <= 10 uA | 0.0034 uA | ff_hot | 10.0 uA | extracted | A |
-| model_agree | model against transistors at -19 dBm | <= 0.5 dB | 0.028 dB | ss_hot | 0.472 dB | model and extracted | A |
+| pd_off | supply current with pd high | <= 10 uA | 6.18 uA | ff_hot | 3.82 uA | extracted | A |
+| model_agree | model against transistors at -19 dBm | <= 0.5 dB | 0.032 dB | ss_hot | 0.468 dB | model and extracted | A |
 | power_mismatch | power, 20 mismatch samples | <= 13 mW | 12.22 mW | tt sample 5 | 0.78 mW | extracted | A |
-| s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 14.60 dB | tt sample 17 | 3.60 dB | extracted | A |
-| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -3.14 dBm | ss_cold | 3.86 dB | model, extracted | A |
-| nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.83 dB | tt | 1.17 dB | extracted | A |
-| vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.42 V | ff_cold | 0.18 V | extracted | A |
+| s21_mismatch | S21, 20 mismatch samples | >= 11 dB | 14.33 dB | tt sample 17 | 3.33 dB | extracted | A |
+| iip3_stretch | IIP3, from the model (stretch) | >= -7 dBm | -2.96 dBm | ss_cold | 4.04 dB | model, extracted | A |
+| nf_stretch | NF over the band at tt (stretch) | <= 3 dB | 1.98 dB | tt | 1.02 dB | extracted | A |
+| vce_all_stretch | largest Vce at -19 dBm, every corner (stretch) | <= 1.6 V | 1.46 V | ff_cold | 0.14 V | extracted | A |
+
+The open bypass path costs the gain mode about 0.26 dB of S21 and 0.15 dB of NF, and S11 at ss_hot
+moved from -11.05 to -9.26 dB. pd_off now includes lna_shift's vdd_d detector and lna_bypass's
+channel-bias divider, which stay on in power-down.
 
 Rows of the project's own configuration and of the drawn blocks' own configurations:
 
 | row | figure | limit | worst | at | margin | view | run |
 |---|---|---|---|---|---|---|---|
-| s22 | S22 over the band | <= -8 dB | -15.18 dB | ff_hot | 7.18 dB | extracted | A |
-| s21_supply | S21 at 6.985 GHz, supply lead 1 pH, 0.1, 0.3, 1 and 2 nH | >= 11 dB | 13.28 dB | ss_hot, 0.3 nH | 2.28 dB | extracted | A |
-| s22_supply | S22 over the band, supply lead 1 pH, 0.1, 0.3, 1 and 2 nH | <= -8 dB | -15.13 dB | ff_hot, 2 nH | 7.13 dB | extracted | A |
-| k_ground | Rollett K, 10 MHz to 40 GHz, supply lead 0.1, 0.5 and 2 nH, each with ground lead 1, 20 and 50 pH | >= 1 | 2.59 | ff_cold, 0.1 nH and 50 pH | 1.59 | extracted | A |
-| peak_excess | largest S21 from 10 MHz to 40 GHz less S21 at 6.985 GHz, supply lead 1 pH, 0.3 and 2 nH | <= 1 dB | 0.52 dB | ss_hot, 1 pH | 0.48 dB | extracted | A |
+| s22 | S22 over the band | <= -8 dB | -11.66 dB | ff_hot | 3.66 dB | extracted | A |
+| s21_supply | S21 at 6.985 GHz, supply lead 1 pH, 0.1, 0.3, 1 and 2 nH | >= 11 dB | 13.02 dB | ss_hot, 0.3 nH | 2.02 dB | extracted | A |
+| s22_supply | S22 over the band, supply lead 1 pH, 0.1, 0.3, 1 and 2 nH | <= -8 dB | -11.65 dB | ff_hot, 1 nH | 3.65 dB | extracted | A |
+| k_ground | Rollett K, 10 MHz to 40 GHz, supply lead 0.1, 0.5 and 2 nH, each with ground lead 1, 20 and 50 pH | >= 1 | 2.80 | ff_hot, 2 nH and 1 pH | 1.80 | extracted | A |
+| peak_excess | largest S21 from 10 MHz to 40 GHz less S21 at 6.985 GHz, supply lead 1 pH, 0.3 and 2 nH | <= 1 dB | 0.45 dB | ss_hot, 1 pH | 0.55 dB | extracted | A |
 | coil_loss | coil loss from 7.065 to 40 GHz against 1/f from 6.985 GHz | <= 1 | 0.998 | every corner | 0.002 | coil model | A |
-| s21 (onelna_core) | S21 with lna_core drawn, lna_bias as schematic | >= 11 dB | 13.29 dB | ss_hot | 2.29 dB | lna_core extracted | B |
+| s21 (onelna_core) | S21 with lna_core drawn, lna_bias as schematic | >= 11 dB | 13.03 dB | ss_hot | 2.03 dB | lna_core extracted | B |
 | loop_pm (onelna_bias) | phase margin with lna_bias drawn, lna_core as schematic | >= 45 deg | 66.6 deg | ff_cold | 21.6 deg | lna_bias extracted | C |
+
+The bypass mode is a first cut. Its rows, with the core extracted and lna_shift, lna_bypass and
+lna_ctrl as schematic and RTL:
+
+| row | figure | limit | worst | at | view | run |
+|---|---|---|---|---|---|---|
+| byp_s21 | bypass S21 at 6.985 GHz | >= -7 dB | -7.30 dB, open | ss_hot; no operating point at ss_cold, ff_cold | schematic, extracted core | A |
+| byp_s11, byp_s22 | bypass S11 and S22 over the band | <= -8 dB | -10.10, -9.64 dB | ss_hot, ff_hot; open at ss_cold, ff_cold | schematic, extracted core | A |
+| byp_k, byp_b1 | bypass K and B1, 10 MHz to 40 GHz | >= 1, >= 0 | 1.017, 0.0028 | ss_hot; open at ss_cold, ff_cold | schematic, extracted core | A |
+| byp_compression | bypass gain change from -40 to +5 dBm | <= 1 dB | 0.098 dB | ss_hot | schematic, extracted core | A |
+| byp_idd, byp_idd_d | vdd and vdd_d current at rest in bypass | <= 10 uA | 6.80, 0.025 uA | ff_hot | schematic, extracted core | A |
+| s12 | gain-mode S12 over the band | <= -30 dB | -46.7 dB | ss_hot | schematic, extracted core | A |
+| s21_cost, nf_cost | S21 and NF lost to the open path | <= 0.3, 0.2 dB | 0.318, 0.202 dB, open | ff_hot, ss_hot | schematic, extracted core | A |
+| t_off | core_off to Q1 below 1% of idle | <= 0.075 us | 0.026 us | ss_hot | schematic, extracted core | A |
+| t_byp, t_gain | byp to ready, 40 MHz clock | <= 0.3, 1.2 us | 0.213, 0.788 us | every corner | RTL in d_cosim, extracted core | A |
+| ic1_ready, ipeak | Q1 at ready against settled, supply peak against idle | <= 2%, 1.5 | 0.0013%, 1.31 | ss_hot, ff_cold | RTL in d_cosim, extracted core | A |
+| overlap, overlap_mode | switch closed while Q1 carries over 1% of idle | 0 ns | 0 ns | every corner | schematic, extracted core | A |
+| vg_max | thin-oxide switch gate voltage, supply sequences | <= 1.32 V | 1.379 V, open | ff_hot | schematic, extracted core | A |
+| ctrl_failures, ctrl_unknown | lna_ctrl testbench and reset test in Icarus | 0 | 0 | no corner | RTL | A |
+
+The rows marked open, the bypass IIP3 (no bench yet), the overshoot at a mode change (no bench yet),
+lna_ctrl's flow rows and the areas of the undrawn cells are in signoff/pending with their reasons.
 
 Every bench feeds vdd through 0.5 nH and 0.1 ohm and ties the block's vss to the board through 1 pH,
 with the source returned to the board and the load to vss. The supply and ground rows move those two
 leads (lsup and lgnd, parameters of the sp, noise and stab decks), and the datasheet's tables sweep
 them further, to 5 nH and 100 pH.
 
-The runs are those that CI makes, here from the committed sources: A is `signoff run
+The runs are those that CI makes, here from the committed sources in a clean clone: A is `signoff run
 signoff/onelna.toml`, B is `signoff run signoff/onelna_core.toml` and C is `signoff run
 signoff/onelna_bias.toml`, each on the GDS that `make layout` writes. B and C also pass DRC and
-LVS. The B1 minimum lies at 10 MHz, where both ports look into their DC blocks and B1 is a difference
-of numbers near 1. It is computed from complex S at full precision. doc/crossings.md holds the short
-benches at the corner crossings, on the schematic and on the extracted view. signoff/pending, which CI
-prints, lists what is still open.
+LVS. B1 is computed from complex S at full precision, because at 10 MHz, where both ports look into
+their DC blocks, it is a difference of numbers near 1. doc/crossings.md holds the short benches at the
+corner crossings, on the schematic and on the extracted view, and doc/datasheet_tables.md the
+datasheet's sweeps. Both were run before the bypass path was attached and have not been run again.
+signoff/pending, which CI prints, lists what is still open.
 
 Five planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, are
 caught by `signoff run`: a layout slip in lna_bias (lvs of C), Rfeed drawn in rppd instead of rsil (the

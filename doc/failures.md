@@ -77,6 +77,6 @@ says extracted.
 | A tuned tank in place of the output switch, and an LC tank isolating in, were both dropped (scratch decks, tt). | The tank's Q was too low: about -8 dB in bypass with 1.5 to 3.5 dB lost in the gain mode, and the tank at in added about 0.45 dB of NF. | The T path with Lbyp between the series switches. |
 | The first lna_shift closed the switch 240 to 415 ns after sw_on, after ready. | Its delay counted from the full request, sw_on included, and was sized for a turn-off estimated at 50 to 80 ns. | The delay counts from the core's turn-off alone and is 0.6 pF instead of 2.4 pF, above the measured turn-off (11 to 26 ns) and below t_down (150 ns). |
 | supply_seq stopped with 'timestep too small' where a 1 ms vdd_d decay crossed 0.72 V. | The up-shifters' reset came from the detector's raw node, which rises gradually as vdd_d decays, and dragged both latches to mid-rail while vdd_d_ok was still high. | The reset is taken after the Schmitt trigger (ok_n), and its feedback devices are 2 um wide so that it snaps. |
-| The bypass benches' operating point failed at one or two corners, a different set with each convergence aid. | With the core off, e2 floats between two cut-off transistors, and the HBT model with self-heating returns NaN at the first iteration. | 1 Gohm from every node to ground (rshunt) in the bypass benches and supply_seq, gear integration in large_byp, and every supply_seq case started from the gain mode. |
+| The bypass benches' operating point failed at one or two corners, a different set with each convergence aid. | With the core off, e2 floats between two cut-off transistors, and the HBT model with self-heating returns NaN at the first iteration. | 1 Gohm from every node to ground (rshunt) in the bypass benches and supply_seq, gear integration in large_byp, and every supply_seq case started from the gain mode. sp_byp and stab_byp still fail at ss_cold and ff_cold. A bleed resistor at e2 is left to the corner step. |
 | supply_seq printed "no such variable" and altered nothing after its first case. | Vectors made with let belong to the plot of the run that made them, and the next run starts a new plot. | The supply values are kept as control variables (set). |
 | The series switches' gate-source voltage came to 1.379 V at ff_hot and 1.321 V at ff_cold in the bypass mode at rest, against 1.32 V (supply_seq, schematic). | vdd/3 is 0.63 V at 1.89 V, and the channel sat about 60 mV below it in the bypass mode. | A divider of 0.38 vdd was tried, but with it the gain mode's operating point failed at ff_hot in the sp and stab benches. The ratio stays vdd/3 and the row is open. |
