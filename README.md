@@ -52,6 +52,23 @@ logic block on the radio's 1.2 V supply.
 
 With vdd_d absent the block is the gain-mode LNA driven by pd alone, and the bypass path stays open.
 
+lna_ctrl's states, with T_DOWN = 6 and T_WAKE = 28 cycles (150 ns and 0.7 us at 40 MHz). byp and pd_lv
+pass two-flop synchronisers, pd_lv high sends any state to off, and a change of byp during a transition
+is taken when the transition ends.
+
+| state | core_off | sw_on | ready | leaves when |
+|---|---|---|---|---|
+| off (rst_n low, or pd_lv high) | 1 | 0 | 0 | rst_n high and pd_lv low: wake, or down if byp |
+| wake | 0 | 0 | 0 | T_WAKE counted: gain |
+| gain | 0 | 0 | 1 | byp high: down |
+| down | 1 | 0 | 0 | T_DOWN counted: bypass |
+| bypass | 1 | 1 | 1 | byp low: open |
+| open | 1 | 0 | 0 | one cycle: wake |
+
+lna_shift closes the switches (sw) only when sw_on and core_off are both high, vdd_d is present, pd is
+low, the core has been off for its own delay of 65 to 112 ns and vdd has been up for its power-on hold,
+so the overlap rule holds in the vdd domain whatever the logic does.
+
 ## Results
 
 Every row of the specification's limits, from `signoff run signoff/onelna.toml` (run A below) with
