@@ -27,9 +27,8 @@ def noise_figure_db(inoise, rs):
     return 10.0 * np.log10(noise_factor(inoise, rs))
 
 
-def band_figures(frequency, inoise, rs, low, high):
-    """Worst NF in [low, high] and NF at the point nearest the band centre."""
-    frequency = np.asarray(frequency, dtype=float)
+def band_mask(frequency, low, high):
+    """The points of FREQUENCY within [low, high], at least two of them."""
     if high <= low:
         raise MeasurementError(f"band {low} to {high} Hz is empty")
     inside = (frequency >= low) & (frequency <= high)
@@ -37,6 +36,13 @@ def band_figures(frequency, inoise, rs, low, high):
         raise MeasurementError(
             f"{np.count_nonzero(inside)} noise point(s) within {low:g} to {high:g} Hz, need 2 or more"
         )
+    return inside
+
+
+def band_figures(frequency, inoise, rs, low, high):
+    """Worst NF in [low, high] and NF at the point nearest the band centre."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = band_mask(frequency, low, high)
     nf = noise_figure_db(np.asarray(inoise, dtype=float)[inside], rs)
     band = frequency[inside]
     centre = 0.5 * (low + high)
@@ -45,10 +51,7 @@ def band_figures(frequency, inoise, rs, low, high):
 
 def band_cost(frequency, inoise, reference, rs, low, high):
     """Largest NF rise in [low, high] of INOISE over REFERENCE, at the same frequencies."""
-    frequency = np.asarray(frequency, dtype=float)
-    inside = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError(f"{np.count_nonzero(inside)} noise point(s) within the band, need 2 or more")
+    inside = band_mask(np.asarray(frequency, dtype=float), low, high)
     rise = noise_figure_db(np.asarray(inoise)[inside], rs) - noise_figure_db(np.asarray(reference)[inside], rs)
     return float(np.max(rise))
 
