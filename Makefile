@@ -1,7 +1,7 @@
 # onelna: benches, layouts, tests and sign-off
 
 CONFIGS := signoff/onelna.toml signoff/onelna_core.toml signoff/onelna_bias.toml
-BENCHES := sp noise stab coil large power loop startup model cost sp_byp stab_byp large_byp power_byp off mode supply_seq ctrl
+BENCHES := sp noise stab coil large power loop startup model cost sp_byp stab_byp large_byp power_byp off mode supply_seq ctrl twotone_byp mode_rf
 CELLS   := lna_core lna_bias
 PYTHON  ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

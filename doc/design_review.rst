@@ -296,8 +296,11 @@ finding below held for the plan as it stood, and each is covered by a row of sig
        40 to 58 minutes a corner on the extracted LNA.
      - major
      - The mode bench runs at a 1 ns step without a tone at every corner. The tone's overshoot at the
-       mode changes goes to a bench of its own at tt, and the bypass circuit's fault aims at sp_byp.
-     - .ci/run's printed time; rows t_byp, t_gain, ic1_ready and ipeak (mode bench)
+       mode changes goes to a bench of its own at tt (mode_rf), which drives lna_ctrl's edges and
+       starts each change from its own operating point, so that only 750 ns run at the 6 ps step.
+       The bypass circuit's fault aims at the gain mode's sp bench.
+     - .ci/run's printed time; rows t_byp, t_gain, ic1_ready and ipeak (mode bench); row overshoot
+       (mode_rf bench, tt, 3.3 minutes)
 
 Two minor findings were fixed as well. The stock flow's core margin and ring would have made lna_ctrl
 about 6,900 um2 against 5,000, so it gets a ringless grid and a small margin. d_cosim draws no supply

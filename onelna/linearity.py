@@ -98,11 +98,11 @@ def settled_mean(t, y, frequencies, t_stop, span, tolerance):
     earlier, _ = fit(t, y, frequencies, t_stop - 2 * span, t_stop - span)
     later, _ = fit(t, y, frequencies, t_stop - span, t_stop)
     if later == 0:
-        raise MeasurementError("mean current is zero")
+        raise MeasurementError("the settled mean is zero")
     drift = (later - earlier) / abs(later)
     if abs(drift) > tolerance:
         raise MeasurementError(
-            f"Q1's mean current still moves: {1e3 * earlier:.5g} mA, then {1e3 * later:.5g} mA "
+            f"the mean still moves: {earlier:.5g}, then {later:.5g} "
             f"({100 * drift:+.3f}%, tolerance {100 * tolerance:g}%) in windows of {span:.4g} s "
             f"ending at {t_stop:.4g} s"
         )
@@ -195,26 +195,32 @@ def transients(path, names):
     return records
 
 
-def idle_point(path):
-    """Q1's mean current and the supply power over the last 2 us of the idle run."""
-    records = transients(path, [CURRENT, POWER])
+def idle_means(path, names):
+    """Means of NAMES over the last 2 us of the idle run."""
+    records = transients(path, names)
     if len(records) != 1:
         raise MeasurementError(f"{path}: expected one idle run, found {len(records)}")
     record = records[0]
     end = record["time"][-1]
-    means = {}
-    for name in (CURRENT, POWER):
+    means = []
+    for name in names:
         times, values = window(record["time"], record[name], end - IDLE_TAIL, end)
-        means[name] = float(np.trapezoid(values, times) / (times[-1] - times[0]))
-    return means[CURRENT], means[POWER]
+        means.append(float(np.trapezoid(values, times) / (times[-1] - times[0])))
+    return means
 
 
-def check_start(record, idle, label):
+def idle_point(path):
+    """Q1's mean current and the supply power over the last 2 us of the idle run."""
+    current, power = idle_means(path, [CURRENT, POWER])
+    return current, power
+
+
+def check_start(record, idle, label, name=CURRENT):
     """The transient must start from the operating point that the idle run settles to."""
-    start = record[CURRENT][0]
+    start = record[name][0]
     if abs(start - idle) > START_TOLERANCE * abs(idle):
         raise MeasurementError(
-            f"{label}: Q1 starts at {1e3 * start:.5g} mA, the idle run settles to {1e3 * idle:.5g} mA"
+            f"{label}: {name} starts at {start:.5g}, the idle run settles to {idle:.5g}"
         )
 
 
@@ -233,8 +239,11 @@ def single_tone(record, frequency, t_stop, span, tolerance):
     }
 
 
-def two_tone(record, first, second, t_stop, span, tolerance):
-    """Per-tone input power, both fundamentals and both third-order products at the output."""
+def two_tone(record, first, second, t_stop, span, tolerance, settle=CURRENT):
+    """Per-tone input power, both fundamentals and both third-order products at the output.
+
+    SETTLE names the vector whose mean must have settled: Q1's current in the gain mode.
+    """
     frequencies = products(first, second)
     index = {frequency: position for position, frequency in enumerate(frequencies)}
 
@@ -244,7 +253,7 @@ def two_tone(record, first, second, t_stop, span, tolerance):
     t_start = t_stop - span
     _, source = fit(record["time"], record[SOURCE], frequencies, t_start, t_stop)
     _, output = fit(record["time"], record[OUTPUT], frequencies, t_start, t_stop)
-    current, drift = settled_mean(record["time"], record[CURRENT], frequencies, t_stop, span, tolerance)
+    mean, drift = settled_mean(record["time"], record[settle], frequencies, t_stop, span, tolerance)
     return {
         "pin_low_dbm": available_power_dbm(at(source, first), Z0),
         "pin_high_dbm": available_power_dbm(at(source, second), Z0),
@@ -252,7 +261,7 @@ def two_tone(record, first, second, t_stop, span, tolerance):
         "out_high_dbm": output_power_dbm(at(output, second)),
         "im3_low_dbm": output_power_dbm(at(output, 2 * first - second)),
         "im3_high_dbm": output_power_dbm(at(output, 2 * second - first)),
-        "ic1_ma": 1e3 * current,
+        "settled_mean": mean,
         "drift_pct": 100 * drift,
     }
 
@@ -363,11 +372,12 @@ def twotone(args):
     if not 0 < 2 * args.span <= args.stop:
         raise MeasurementError(f"bad windows: span {args.span} s and stop {args.stop} s")
 
-    idle, _ = idle_point(resolve(args.idle))
+    settle = args.settle
+    (idle,) = idle_means(resolve(args.idle), [settle])
     levels = []
-    for number, record in enumerate(transients(resolve(args.raw), [SOURCE, OUTPUT, CURRENT]), start=1):
-        check_start(record, idle, f"level {number}")
-        levels.append(two_tone(record, first, second, args.stop, args.span, args.tolerance))
+    for number, record in enumerate(transients(resolve(args.raw), [SOURCE, OUTPUT, settle]), start=1):
+        check_start(record, idle, f"level {number}", settle)
+        levels.append(two_tone(record, first, second, args.stop, args.span, args.tolerance, settle))
     if len(levels) < 2:
         raise MeasurementError(f"{args.raw} holds {len(levels)} levels, need two or more")
     levels.sort(key=lambda level: level["pin_low_dbm"])
@@ -376,7 +386,8 @@ def twotone(args):
         "frequencies_hz": [first, second],
         "windows_s": [args.stop - 2 * args.span, args.stop - args.span, args.stop],
         "tolerance_pct": 100 * args.tolerance,
-        "ic1_idle_ma": 1e3 * idle,
+        "settle": settle,
+        "settle_idle": idle,
         "levels": levels,
         **result,
     })
@@ -528,6 +539,8 @@ def main(argv=None):
     tones.add_argument("--stop", type=float, required=True, help="end of the last window, s")
     tones.add_argument("--span", type=float, required=True, help="length of each window, s, whole beats")
     tones.add_argument("--tolerance", type=float, required=True)
+    tones.add_argument("--settle", default=CURRENT,
+                       help="vector of both raw files whose mean must settle, Q1's current ie1 by default")
 
     table = commands.add_parser("report", help="CSV, plot and table of a linearity run against the model")
     table.add_argument("--run", required=True, help="run folder of signoff sim")

@@ -1,4 +1,4 @@
-"""Mode changes of the bypass mode: turn-off time, mode timing, overlap and switch stress."""
+"""Mode changes of the bypass mode: turn-off time, mode timing, output tone, overlap and switch stress."""
 
 import argparse
 import re
@@ -7,7 +7,7 @@ import numpy as np
 
 from onelna import MeasurementError, figure, resolve, run_cli
 from onelna.linearity import transients
-from onelna.tone import window
+from onelna.tone import tone, window
 
 CURRENT = "icore"
 SUPPLY = "isupply"
@@ -177,6 +177,84 @@ def supply(args):
     return [figure("overlap_ns", 1e9 * overlap), figure("vg_max_v", stress)]
 
 
+# The output tone through the mode changes
+
+OUTPUT = "v(rfout)"
+CONTROLS = ("v(core_off)", "v(sw_on)")
+
+
+def first_change(record):
+    """Time of the first edge of core_off or sw_on, in either direction."""
+    times = []
+    for name in CONTROLS:
+        y = record[name]
+        level = logic_threshold(y)
+        rising = y[0] < level
+        try:
+            times.append(edge_time(record["time"], y, level, rising=rising))
+        except MeasurementError:
+            continue
+    if not times:
+        raise MeasurementError("neither core_off nor sw_on changes")
+    return min(times)
+
+
+def envelope(t, y, frequency, start, stop, periods):
+    """Amplitude of the tone over consecutive windows of PERIODS whole periods in [START, STOP]."""
+    span = periods / frequency
+    count = int(np.floor((stop - start) / span * (1 + 1e-9)))
+    if count < 1:
+        raise MeasurementError(f"{stop - start:.4g} s holds no window of {periods} periods")
+    return np.array([abs(tone(t, y, frequency, start + k * span, start + (k + 1) * span))
+                     for k in range(count)])
+
+
+def mode_rf_figures(into, out_of, frequency, reference, periods, settled_tolerance):
+    """Overshoot of the output tone above the gain mode's level, into the bypass and out of it.
+
+    INTO starts in the gain mode: the REFERENCE seconds before its first edge give the level.
+    OUT_OF starts in the bypass and must end back at that level within SETTLED_TOLERANCE dB.
+    """
+    span = periods / frequency
+    edge = first_change(into)
+    if edge - reference < into["time"][0]:
+        raise MeasurementError(f"the first edge at {edge:.4g} s leaves no {reference:.4g} s for the level")
+    level = np.mean(envelope(into["time"], into[OUTPUT], frequency, edge - reference, edge, periods))
+    if not level > 0:
+        raise MeasurementError("the output carries no tone in the gain mode")
+
+    def relative_db(amplitudes):
+        return 20 * np.log10(np.maximum(amplitudes, 1e-30) / level)
+
+    down = relative_db(envelope(into["time"], into[OUTPUT], frequency, edge, into["time"][-1], periods))
+    back = first_change(out_of)
+    up = relative_db(envelope(out_of["time"], out_of[OUTPUT], frequency, back, out_of["time"][-1], periods))
+    end = out_of["time"][-1]
+    settled = relative_db(np.array([abs(tone(out_of["time"], out_of[OUTPUT], frequency, end - reference, end))]))[0]
+    if abs(settled) > settled_tolerance:
+        raise MeasurementError(
+            f"the gain mode ends {settled:+.3f} dB from its level before the changes, "
+            f"beyond {settled_tolerance:g} dB"
+        )
+    bypass = relative_db(np.array([abs(tone(into["time"], into[OUTPUT], frequency,
+                                             into["time"][-1] - span, into["time"][-1]))]))[0]
+    return {
+        "overshoot_db": float(max(np.max(down), np.max(up))),
+        "overshoot_down_db": float(np.max(down)),
+        "overshoot_up_db": float(np.max(up)),
+        "settled_err_db": float(settled),
+        "bypass_level_db": float(bypass),
+    }
+
+
+def mode_rf(args):
+    records = transients(resolve(args.raw), [OUTPUT, *CONTROLS])
+    if len(records) != 2:
+        raise MeasurementError(f"{args.raw}: expected two runs, into the bypass and out of it, found {len(records)}")
+    values = mode_rf_figures(records[0], records[1], args.freq, args.reference, args.periods, args.settled)
+    return [figure(name, value) for name, value in values.items()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onelna.switching")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -196,8 +274,17 @@ def main(argv=None):
     sequences.add_argument("--pair", dest="pairs", type=pair, action="append", required=True,
                            help="two nodes whose voltage difference is a switch's gate stress")
 
+    tones = commands.add_parser("rf", help="post step of the mode_rf bench")
+    tones.add_argument("--raw", default="mode_rf.raw")
+    tones.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
+    tones.add_argument("--reference", type=float, required=True,
+                       help="length of the gain-mode level's window before the first edge, and of the settled one, s")
+    tones.add_argument("--periods", type=int, required=True, help="whole periods in each envelope window")
+    tones.add_argument("--settled", type=float, required=True,
+                       help="largest difference of the final gain-mode level from the first, dB")
+
     args = parser.parse_args(argv)
-    return {"off": off, "mode": mode, "supply": supply}[args.command](args)
+    return {"off": off, "mode": mode, "supply": supply, "rf": mode_rf}[args.command](args)
 
 
 if __name__ == "__main__":

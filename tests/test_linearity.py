@@ -177,13 +177,16 @@ BEAT_SPAN = 5e-9
 BEAT_STOP = 15e-9
 
 
-def two_tone_plot(pin_dbm, output, current=6e-3, seed=7):
-    """One level: both tones from the source, OUTPUT(time, amplitude) at rfout."""
+def two_tone_plot(pin_dbm, output, current=6e-3, seed=7, settle="ie1", tau=None):
+    """One level: both tones from the source, OUTPUT(time, amplitude) at rfout, and a vector
+    SETTLE that rides on the tones and, with TAU, still moves."""
     time = uneven_time(BEAT_STOP + 0.1e-9, seed=seed, smallest=0.8e-12, largest=1.6e-12)
     amplitude = source_amplitude(pin_dbm)
     source = amplitude * (np.sin(2 * np.pi * FIRST * time) + np.sin(2 * np.pi * SECOND * time))
-    ie1 = current * (1 + 0.02 * (source / amplitude) ** 2)
-    return transient_plot(time, {"v(src)": source, "v(rfout)": output(time, amplitude, source), "ie1": ie1})
+    mean = current * (1 + 0.02 * (source / amplitude) ** 2)
+    if tau is not None:
+        mean = mean * (1 + 0.1 * (1 - np.exp(-time / tau)))
+    return transient_plot(time, {"v(src)": source, "v(rfout)": output(time, amplitude, source), settle: mean})
 
 
 def run_twotone(cli, folder, output, levels=(-34.0, -30.0, -26.0)):
@@ -401,3 +404,41 @@ def test_twotone_of_an_ngspice_cubic(cli, tmp_path):
     printed = figures(result.stdout)
     assert printed["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(2.5, -0.4), abs=0.05)
     assert printed["im3_slope"] == pytest.approx(3.0, abs=0.02)
+
+
+# the bypass mode: no Q1 current, the input switch's channel must settle instead
+
+def run_twotone_settling(cli, folder, tau=None, settle_in_raw="vn1", level_of_idle=0.6):
+    time = np.linspace(0, 10e-6, 501)
+    write(folder / "idle.raw", [transient_plot(time, {"vn1": np.full_like(time, level_of_idle)})])
+    output = lambda time, amplitude, source: 0.5 * source - 0.01 * source**3
+    write(folder / "twotone.raw", [two_tone_plot(level, output, current=0.6, seed=index, settle=settle_in_raw, tau=tau)
+                                   for index, level in enumerate((-8.0, -4.0, 0.0))])
+    return cli("linearity", "twotone", "--freqs", FIRST, SECOND, "--stop", BEAT_STOP, "--span", BEAT_SPAN,
+               "--tolerance", 1e-3, "--settle", "vn1", signoff_dir=folder)
+
+
+def test_twotone_settles_the_named_vector(cli, tmp_path):
+    result = run_twotone_settling(cli, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(0.5, -0.01), abs=0.05)
+    saved = json.loads((tmp_path / "twotone.json").read_text())
+    assert saved["settle"] == "vn1" and saved["settle_idle"] == pytest.approx(0.6)
+
+
+def test_twotone_fails_while_the_named_vector_moves(cli, tmp_path):
+    result = run_twotone_settling(cli, tmp_path, tau=4e-9)
+    assert result.returncode == 1
+    assert "still moves" in result.stderr
+
+
+def test_twotone_fails_when_the_named_vector_is_missing(cli, tmp_path):
+    result = run_twotone_settling(cli, tmp_path, settle_in_raw="ie1")
+    assert result.returncode == 1
+    assert "vn1" in result.stderr
+
+
+def test_twotone_fails_off_the_idle_value_of_the_named_vector(cli, tmp_path):
+    result = run_twotone_settling(cli, tmp_path, level_of_idle=0.5)
+    assert result.returncode == 1
+    assert "starts at" in result.stderr

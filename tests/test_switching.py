@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -183,3 +186,120 @@ def test_edge_time_needs_a_crossing():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasurementError):
         switching.edge_time(time, np.zeros_like(time), 0.5, rising=True)
+
+
+# The output tone through the mode changes
+
+FIN = 6.985e9
+STEP = 6e-12
+
+
+def tone_plot(envelope, stop, seed, controls):
+    """A 6.985 GHz output of the given amplitude envelope, on a slightly uneven step."""
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(np.concatenate(([0.0], rng.uniform(0.8, 1.0, int(stop / (0.9 * STEP))) * STEP)))
+    time = time[time <= stop]
+    vectors = [("time", "time", time), ("v(rfout)", "voltage", envelope(time) * np.sin(2 * np.pi * FIN * time))]
+    vectors += [(name, "voltage", values(time)) for name, values in controls.items()]
+    return ("Transient Analysis", vectors)
+
+
+def mode_rf_records(folder, down_peak=1.0, up_peak=1.1, final=1.0, level=0.1):
+    """Into the bypass: level 0.1 V, a bump to DOWN_PEAK times it at 30 ns, then 0.046 in the bypass.
+    Out of it: from 0.046 back to FINAL times the level, through a bump to UP_PEAK times it."""
+    def bump(time, at, height):
+        return (height - 1) * np.exp(-(((time - at) / 3e-9) ** 2))
+
+    def into(time):
+        gain = np.where(time < 40e-9, 1.0, np.where(time < 80e-9, 1.0 - (time - 40e-9) / 40e-9 * 0.954, 0.046))
+        return level * (gain + bump(time, 30e-9, down_peak))
+
+    def out_of(time):
+        rising = np.clip((time - 100e-9) / 50e-9, 0.0, 1.0)
+        return level * (0.046 + (final - 0.046) * rising + bump(time, 160e-9, up_peak))
+
+    into_controls = {"v(core_off)": lambda t: logic_step(t, 20e-9), "v(sw_on)": lambda t: logic_step(t, 170e-9)}
+    out_controls = {"v(core_off)": lambda t: 1.2 - logic_step(t, 45e-9), "v(sw_on)": lambda t: 1.2 - logic_step(t, 20e-9)}
+    write(folder / "mode_rf.raw", [tone_plot(into, 250e-9, 1, into_controls),
+                                   tone_plot(out_of, 300e-9, 2, out_controls)])
+
+
+def run_mode_rf(cli, folder):
+    return cli("switching", "rf", "--freq", FIN, "--reference", 10e-9, "--periods", 7, "--settled", 0.1,
+               signoff_dir=folder)
+
+
+def test_mode_rf_known_answer(tmp_path, cli):
+    mode_rf_records(tmp_path, up_peak=1.2)
+    run = run_mode_rf(cli, tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    # a 6 ns wide bump to 1.2 times the level, seen through windows of 1 ns
+    assert printed["overshoot_db"] == pytest.approx(20 * np.log10(1.2), abs=0.05)
+    assert printed["overshoot_up_db"] == printed["overshoot_db"]
+    assert printed["overshoot_down_db"] == pytest.approx(0.0, abs=0.02)
+    assert printed["bypass_level_db"] == pytest.approx(20 * np.log10(0.046), abs=0.05)
+    assert abs(printed["settled_err_db"]) < 0.01
+
+
+@pytest.mark.parametrize("down, up", [(1.3, 1.1), (1.1, 1.3)])
+def test_mode_rf_takes_the_larger_overshoot_in_either_order(tmp_path, cli, down, up):
+    mode_rf_records(tmp_path, down_peak=down, up_peak=up)
+    run = run_mode_rf(cli, tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    assert printed["overshoot_db"] == pytest.approx(20 * np.log10(1.3), abs=0.05)
+    assert printed["overshoot_down_db"] == pytest.approx(20 * np.log10(down), abs=0.05)
+    assert printed["overshoot_up_db"] == pytest.approx(20 * np.log10(up), abs=0.05)
+
+
+def test_mode_rf_fails_when_the_gain_mode_does_not_come_back(tmp_path, cli):
+    mode_rf_records(tmp_path, final=0.9)
+    run = run_mode_rf(cli, tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "ends -0.9" in run.stderr
+
+
+def test_mode_rf_fails_on_a_missing_run(tmp_path, cli):
+    mode_rf_records(tmp_path)
+    data = (tmp_path / "mode_rf.raw").read_bytes()
+    # keep the first plot only
+    second = data.index(b"Title:", 10)
+    (tmp_path / "mode_rf.raw").write_bytes(data[:second])
+    run = run_mode_rf(cli, tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "expected two runs" in run.stderr
+
+
+def test_mode_rf_fails_without_an_edge(tmp_path, cli):
+    time = np.arange(0, 100e-9, STEP)
+    flat = {"v(rfout)": 0.1 * np.sin(2 * np.pi * FIN * time), "v(core_off)": np.zeros_like(time),
+            "v(sw_on)": np.zeros_like(time)}
+    plot = ("Transient Analysis", [("time", "time", time)] + [(n, "voltage", v) for n, v in flat.items()])
+    write(tmp_path / "mode_rf.raw", [plot, plot])
+    run = run_mode_rf(cli, tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+
+
+# mode_rf drives core_off and sw_on with lna_ctrl's timing instead of running it
+
+def deck_parameters(path):
+    text = path.read_text()
+    return {name: value for name, value in re.findall(r"\b(\w+)=(\S+)", " ".join(
+        line for line in text.splitlines() if line.startswith(".param")))}
+
+
+def test_mode_rf_edges_follow_lna_ctrl():
+    root = Path(__file__).resolve().parent.parent
+    rtl = (root / "rtl" / "lna_ctrl.sv").read_text()
+    t_down = int(re.search(r"parameter\s+int\s+T_DOWN\s*=\s*(\d+)", rtl).group(1))
+    parameters = deck_parameters(root / "benches" / "mode_rf.sp")
+    assert int(parameters["t_down"]) == t_down
+    # the mode bench's clock: a pulse of period 25 ns
+    clock = re.search(r"^vclk .*pulse\(([^)]*)\)", (root / "benches" / "mode.sp").read_text(), re.M).group(1).split()
+    assert clock[-1] == parameters["clock"] == "25n"
+    # out of the bypass, core_off falls one clock after sw_on
+    deck = (root / "benches" / "mode_rf.sp").read_text()
+    core_off = re.search(r"alter @vcore_off\[pwl\] = \[ 0 \$logic_value (\S+)n", deck).group(1)
+    sw_on = re.search(r"alter @vsw_on\[pwl\] = \[ 0 \$logic_value (\S+)n", deck).group(1)
+    assert float(core_off) - float(sw_on) == pytest.approx(25.0)

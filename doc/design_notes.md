@@ -953,8 +953,20 @@ corner is named.
 Every locked row still holds with the bypass path attached and open. Its cost shows in S11 at ss_hot
 (-9.26 dB, was -11.05 dB), in S21 at ss_hot (13.04 dB, was 13.30 dB) and in the power-down current,
 which now includes the detector and the channel-bias divider (6.18 uA at ff_hot against 10 uA).
-A scratch two-tone run at tt on the extracted core gave a bypass IIP3 of +26.8 dBm, which no bench of
-the project repeats yet.
+The twotone_byp bench (`signoff sim signoff/onelna.toml twotone_byp`, lna_bypass and lna_shift as
+schematics, core extracted) gives a bypass IIP3 of +26.9 dBm at tt, +25.2 dBm at ss_hot and +27.4 dBm
+at ff_hot, from tones of -8 and -4 dBm each, where the third-order products rise 3.11 to 3.15 dB per dB.
+From 0 dBm a tone they rise 3.7 dB per dB, as the crests at b1 near where the off Q1 conducts. At
+ss_cold and ff_cold it finds no operating point with the core off, as sp_byp and stab_byp do.
+
+The mode_rf bench (`signoff sim signoff/onelna.toml mode_rf --corner tt`) runs the two mode changes
+under a -30 dBm tone at a 6 ps step. It drives core_off and sw_on with lna_ctrl's edges (T_DOWN
+cycles between them into the bypass, one open cycle out of it, the clock of the mode bench; a test
+ties these to rtl/lna_ctrl.sv), each change from its own operating point, so that 750 ns of fine step
+take 3.3 minutes instead of the 2.1 us of a run that starts from reset. At tt the output tone
+overshoots its gain-mode level by 0.14 dB as Q1's current overshoots on waking, the path passes
+21.1 dB less than the gain mode, and the tone stays below half its bypass level for about 140 ns
+going into the bypass and 125 ns coming out of it, while neither path passes.
 
 ## Planted faults
 

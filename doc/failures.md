@@ -80,3 +80,4 @@ says extracted.
 | The bypass benches' operating point failed at one or two corners, a different set with each convergence aid. | With the core off, e2 floats between two cut-off transistors, and the HBT model with self-heating returns NaN at the first iteration. | 1 Gohm from every node to ground (rshunt) in the bypass benches and supply_seq, gear integration in large_byp, and every supply_seq case started from the gain mode. sp_byp and stab_byp still fail at ss_cold and ff_cold. A bleed resistor at e2 is left to the corner step. |
 | supply_seq printed "no such variable" and altered nothing after its first case. | Vectors made with let belong to the plot of the run that made them, and the next run starts a new plot. | The supply values are kept as control variables (set). |
 | The series switches' gate-source voltage came to 1.379 V at ff_hot and 1.321 V at ff_cold in the bypass mode at rest, against 1.32 V (supply_seq, schematic). | vdd/3 is 0.63 V at 1.89 V, and the channel sat about 60 mV below it in the bypass mode. | A divider of 0.38 vdd was tried, but with it the gain mode's operating point failed at ff_hot in the sp and stab benches. The ratio stays vdd/3 and the row is open. |
+| The first twotone_byp run (tt, extracted core, levels -8, -4 and 0 dBm a tone) stopped at the post step: the third-order slope was 3.41, not 3. | From 0 dBm a tone the products rise faster (3.7 dB per dB from -4 to 0 dBm), as the crests near where the off Q1's base-emitter junction conducts, so a cubic intercept no longer holds there. | Levels -8 and -4 dBm a tone, where the slope is 3.11 at tt; a second run at a 2 ps step and 105 ns a level gave the same fundamentals and products as the first at 1 ps and 125 ns, to within 0.05 dB. |
