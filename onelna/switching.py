@@ -184,18 +184,12 @@ CONTROLS = ("v(core_off)", "v(sw_on)")
 
 
 def first_change(record):
-    """Time of the first edge of core_off or sw_on, in either direction."""
+    """Time of the first edge of core_off or sw_on, each of which must change, in either direction."""
     times = []
     for name in CONTROLS:
         y = record[name]
         level = logic_threshold(y)
-        rising = y[0] < level
-        try:
-            times.append(edge_time(record["time"], y, level, rising=rising))
-        except MeasurementError:
-            continue
-    if not times:
-        raise MeasurementError("neither core_off nor sw_on changes")
+        times.append(edge_time(record["time"], y, level, rising=y[0] < level))
     return min(times)
 
 
@@ -230,14 +224,13 @@ def mode_rf_figures(into, out_of, frequency, reference, periods, settled_toleran
     back = first_change(out_of)
     up = relative_db(envelope(out_of["time"], out_of[OUTPUT], frequency, back, out_of["time"][-1], periods))
     end = out_of["time"][-1]
-    settled = relative_db(np.array([abs(tone(out_of["time"], out_of[OUTPUT], frequency, end - reference, end))]))[0]
+    settled = relative_db(abs(tone(out_of["time"], out_of[OUTPUT], frequency, end - reference, end)))
     if abs(settled) > settled_tolerance:
         raise MeasurementError(
             f"the gain mode ends {settled:+.3f} dB from its level before the changes, "
             f"beyond {settled_tolerance:g} dB"
         )
-    bypass = relative_db(np.array([abs(tone(into["time"], into[OUTPUT], frequency,
-                                             into["time"][-1] - span, into["time"][-1]))]))[0]
+    bypass = relative_db(abs(tone(into["time"], into[OUTPUT], frequency, into["time"][-1] - span, into["time"][-1])))
     return {
         "overshoot_db": float(max(np.max(down), np.max(up))),
         "overshoot_down_db": float(np.max(down)),
