@@ -343,6 +343,8 @@ def document(runs, specs, corners, compression_present, leads):
     label = {run.view.key: letter for letter, run in zip("AB", runs)}
     text = [FIRST_LINE, "# onelna figures", ""]
     text += [
+        "These runs were made before the bypass path was attached. The README's run A gives the shipped block.",
+        "",
         "Every figure below comes from one of three runs, made from the project's root by `make datasheet`.",
         "The coils, pads, supply feed and 50 ohm ports are those of the benches. In each table, typ is the",
         "tt figure, min and max are taken over the corners listed, and the last column is signoff's",

@@ -394,6 +394,9 @@ def section(result, letter):
     k = result.k_minimum
     text += [
         "",
+        "With the bypass path attached, S11 at ss_hot fails -8 dB with a 50 pH ground lead, so the lgnd",
+        "column of S11 does not hold for the shipped block.",
+        "",
         f"Over the whole sweep K is smallest at {k.point.corner} with lsup {henry_text(k.point.supply)} and lgnd "
         f"{henry_text(k.point.ground)}, where it falls to {k.value:.4g} at {k.frequency / 1e9:.4g} GHz.",
         "The stab bench judges K from 10 MHz to 40 GHz.",

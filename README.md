@@ -156,8 +156,10 @@ signoff/onelna.toml`, B is `signoff run signoff/onelna_core.toml` and C is `sign
 signoff/onelna_bias.toml`, each on the GDS that `make layout` writes. B and C also pass DRC and
 LVS. B1 is computed from complex S at full precision, because at 10 MHz, where both ports look into
 their DC blocks, it is a difference of numbers near 1. doc/crossings.md holds the short benches at the
-corner crossings, on the schematic and on the extracted view, and doc/datasheet_tables.md the
-datasheet's sweeps. Both were run before the bypass path was attached and have not been run again.
+corner crossings, on the schematic and on the extracted view, doc/datasheet_tables.md the
+datasheet's sweeps, and the records Linearity (doc/linearity.md) and Replica loop against a resistor
+feed (doc/plain_feed.md) the transistor linearity and its comparison with a resistor feed. All four
+were run before the bypass path was attached and have not been run again.
 signoff/pending, which CI prints, lists what is still open.
 
 Five planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, are

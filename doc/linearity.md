@@ -10,6 +10,8 @@ parameters, measured by its bench at the same corner.
 
 ## Results
 
+Run before the bypass path was attached.
+
 From `make linearity`, which ran `signoff sim benches/linearity/onelna_linearity.toml compression
 twotone modelfit --corner tt,ss_hot,ff_cold --samples 0 -j 2 --out build/linearity/run` and then
 `python3 -m onelna.linearity report` on that folder (48 minutes on two threads, beside other runs),
@@ -23,8 +25,9 @@ the model minus the transistors.
 | ff_cold | above -9 dBm | -7.83 dBm | n/a | +3.63 dBm | -2.25 dBm | -5.87 dB |
 
 At tt and ff_cold the transistors lose less than 1 dB up to -9 dBm (0.998 dB and 0.89 dB), so
-their iP1dB lies above the sweep and has no difference to show. The two-tone slopes were 2.94,
-2.96 and 2.89 for the third-order products and 0.989 to 0.998 for the fundamentals.
+their iP1dB lies above the sweep and has no difference to show. With the bypass path attached, the
+fall at -9 dBm is more than 1 dB at both corners. The two-tone slopes were 2.94, 2.96 and 2.89 for
+the third-order products and 0.989 to 0.998 for the fundamentals.
 
 ![gain against input power](linearity_compression.png)
 

@@ -35,6 +35,8 @@ load vc3 through Rc. Nothing uses them with the resistor feed, but they draw abo
 
 ## Results
 
+Run before the bypass path was attached, as were the model's figures in the next section.
+
 From `make plain-feed`. The replica loop is run by `signoff sim
 benches/linearity/onelna_linearity.toml sp noise large compression blocker modelfit --corner
 tt,ss_hot,ff_cold --samples 0 -j 2 --out build/plain/replica`, which is the product configuration
