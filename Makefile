@@ -7,7 +7,7 @@ PYTHON  ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup build layout rtl pytest latchup signoff test crossings lead-stab layout-png clean
+.PHONY: all setup build layout rtl pytest latchup vias signoff test crossings lead-stab layout-png clean
 
 # every bench at tt
 all: build
@@ -54,7 +54,11 @@ signoff: build
 latchup: layout
 	$(PYTHON) -m onelna.latchup $(CELLS:%=build/layout/%.gds)
 
-test: pytest latchup signoff
+# via cuts that stick out of the metal below or above, which the kit's enclosure rules pass
+vias: layout
+	$(PYTHON) -m onelna.vias $(CELLS:%=build/layout/%.gds)
+
+test: pytest latchup vias signoff
 
 # short benches at the corner crossings, schematic and extracted, outside CI
 crossings: build

@@ -367,8 +367,9 @@ rx, ry = x + DD - 16.0, 72.0
 kit.place(top, dd_res, rx, ry)
 stack("Metal1", "Metal5", rx, ROW_GAP[0] - 0.4, rx + 4.0, ry + res_low.top)
 stack("Metal1", "TopMetal1", rx, ry + res_high.bottom, rx + 4.0, VSS_TM1[1] - 0.5)
-box("TopMetal2", feed[0], y + 4.4, feed[1], VRF[0])
-plate_cuts(dd_cap, x, y, feed[0], y, feed[1], y + DD)
+feed_bottom = y + 4.4
+box("TopMetal2", feed[0], feed_bottom, feed[1], VRF[0])
+plate_cuts(dd_cap, x, y, feed[0], feed_bottom, feed[1], y + DD)
 
 box("TopMetal1", upper[1][0] + DD - 8.5, VSS_TM1[0], RAIL[1] + 0.4, VSS_TM1[1])
 stack("Metal1", "TopMetal1", 25.5, VSS_TM1[0], RAIL[1] + 0.4, VSS_TM1[1])

@@ -54,11 +54,16 @@ CASES = {
 }
 
 
-def main(folder):
+def write_cases(folder, cases, garbled):
+    """Each case as NAME.gds in FOLDER, and a file GARBLED that is no GDS stream."""
     folder = Path(folder)
-    for name, draw in CASES.items():
+    for name, draw in cases.items():
         write(folder, name, draw)
-    (folder / "lu_garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58this is no GDS stream")
+    (folder / garbled).write_bytes(b"\x00\x06\x00\x02\x02\x58this is no GDS stream")
+
+
+def main(folder):
+    write_cases(folder, CASES, "lu_garbled.gds")
 
 
 if __name__ == "__main__":

@@ -6,3 +6,4 @@ for deck in tee_sp.cir reflect_sp.cir active_sp.cir rc_tran.cir noise_shunt.cir;
     ngspice -b "$deck" > /dev/null
 done
 python3 latchup_cases.py .
+python3 via_cases.py .

@@ -166,7 +166,9 @@ Five planted faults, each a patch in tests/faults/ that signoff applies to a cop
 caught by `signoff run`: a layout slip in lna_bias (lvs of C), Rfeed drawn in rppd instead of rsil (the
 model row iip3 of A), the OTA's inputs swapped in lna_bias (row s21 of B), S1 of lna_bypass ten times
 too wide (row s11 of A) and lna_ctrl's down count one cycle short (row ctrl_failures of A).
-doc/design_notes.md, section Planted faults, gives each with its figures.
+A sixth, TopVia2 cuts left below their TopMetal2 in lna_core, passes the kit's DRC and is caught by
+`make vias` in the faults check of B. doc/design_notes.md, section Planted faults, gives each with
+its figures.
 
 ## Layout rules
 
@@ -175,7 +177,12 @@ TM2.bR) exactly, so the project has no copy of them. Its latch-up rule LU.b look
 active of MOS devices and passes a polygon that touches the 20 um zone anywhere. `make latchup`
 (onelna/latchup.py, part of `make test`) measures instead, on every drawn cell, the largest distance
 from any point of N+ active outside an NWell to a contacted P+ substrate tie, HBTs included, and
-fails above 20 um.
+fails above 20 um. The deck's enclosure rules for vias (V1.c to TV2.d) pass a cut that sticks out of
+its metal or lies wholly outside it. The kit's run_drc.py, run with its via1 and topvia2 tables on
+the test layouts of tests/cases/via_cases.py, found nothing in a Via1 with no Metal1, a Via1 5 nm
+past the edge of Metal2, or rows of TopVia2 half out of or below TopMetal2. `make vias`
+(onelna/vias.py, also part of `make test`) fails on any cut of Via1 to TopVia2 that is not wholly
+inside the metals it joins, and on any contact not wholly inside Metal1.
 
 ## Use
 
@@ -187,7 +194,7 @@ off. SIGNOFF OPEN means that every failing item is on the pending list.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages once, draws the layouts, compiles lna_ctrl for d_cosim and runs every bench at tt |
-| `make test` | the test command: installs the packages once, draws the layouts, builds the test inputs, runs pytest and the substrate-tie check, then `signoff run` on signoff/onelna.toml, signoff/onelna_core.toml and signoff/onelna_bias.toml |
+| `make test` | the test command: installs the packages once, draws the layouts, builds the test inputs, runs pytest, the substrate-tie check and the via-cut check, then `signoff run` on signoff/onelna.toml, signoff/onelna_core.toml and signoff/onelna_bias.toml |
 | `.ci/run` | installs make and the Python packages, runs `make test` and prints its time |
 | `make crossings` | the short benches at the corner crossings, into doc/crossings.md (outside CI) |
 | `make lead-stab` | the stab bench at ss_hot and ff_cold with the drawn Q2 base leads put back (outside CI) |

@@ -970,8 +970,8 @@ going into the bypass and 125 ns coming out of it, while neither path passes.
 
 ## Planted faults
 
-Five slips a designer could make are planted by patches in tests/faults/, each applied by signoff to
-a copy of the project, and each must turn a passing row or check into a failing one.
+Six slips a designer could make are planted by patches in tests/faults/, each applied by signoff to
+a copy of the project, and each must turn a passing row, check or own test into a failing one.
 
 | patch | slip | where CI sees it | caught by |
 |---|---|---|---|
@@ -980,6 +980,7 @@ a copy of the project, and each must turn a passing row or check into a failing 
 | ota_inputs_swapped.patch | the OTA's inputs swapped | spice/lna_bias.spice, simulated as a schematic by signoff/onelna_core.toml | row s21 of signoff/onelna_core.toml |
 | bypass_s1_wide.patch | S1 of lna_bypass 800 um wide instead of 80 um | spice/lna_bypass.spice, a schematic in every configuration | row s11 of signoff/onelna.toml (gain mode) |
 | ctrl_early_sw.patch | lna_ctrl's down count ends one cycle early | rtl/lna_ctrl.sv, compiled by the ctrl bench | row ctrl_failures of signoff/onelna.toml |
+| feed_cuts_below_metal.patch | TopVia2 cuts to the lower damped decoupling unit over its whole top plate, two rows below the TopMetal2 feed | layout/lna_core.py, rebuilt by `make layout` | `make vias` (20 TopVia2 cuts outside TopMetal2) in the faults check of signoff/onelna_core.toml |
 
 The Rfeed slip was worked on paper before it was planted. The same 0.5 x 143 um bar in rppd is about
 73 kohm instead of 1.9 kohm. The loop holds the replica, not Q1, so the extra 71 kohm carries Ib1 with

@@ -50,6 +50,7 @@ says extracted.
 | The power and startup benches found no Q1 or Q3 current on the extracted core. | The ten Q1 instances and the two Q3 instances are alike on their nets, so the extraction gives them numbered names. | Q1's current is read as the DC current of Le, and Q3's as the emitter current of Q4, which keeps its name. |
 | The two Q3 instances came out of the extraction as one npn13G2 of nx=2, with one mismatch draw. | Both sat on the same three nets, and LVS merges parallel devices. | Re3 is split into two halves, one in each Q3 emitter, so the two stay apart. |
 | DRC found TM1.b (TopMetal1 space 1.49 um against 1.64 um) after Cex shrank. | The via stack that takes Cex's bottom plate to e1 kept its place while the plate's edge moved. | The stack moved 0.4 um away from the plate. |
+| A KLayout DRC run outside sign-off found 20 TopVia2 cuts of lna_core (two rows near (-57, 2) to (-39, 4) um) that did not lie inside TopMetal2, while sign-off's DRC passed. | The cuts to the lower damped decoupling unit spanned its whole top plate, but the TopMetal2 feed above it starts 4.4 um up the plate. The kit's enclosure rule TV2.d passes a cut that lies wholly outside its metal. | The cuts start at the feed's lower edge, and `make vias` in `make test` fails on any cut not wholly inside the metals it joins. |
 | A layout script that should have failed exited with 0. | KLayout's batch mode exits 0 on SystemExit with a message. | The scripts raise RuntimeError, or call sys.exit(1), and make layout then stops. |
 
 ## Supply and ground
