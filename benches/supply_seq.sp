@@ -35,6 +35,12 @@ cpad_out rfout 0 30f
 * drifts. 1 Gohm from every node to ground holds it.
 .options rshunt=1e9
 
+* When vdd_d falls in the bypass mode, the core turns back on from there.
+* Without help the time step collapses at that edge at ff_cold for some
+* maximum steps, and which ones moves with 0.2 fF in the extraction. 0.1 nS
+* across every junction (gmin, 1 pS by default) carries it through at 1 to 3 ns.
+.options gmin=1e-10
+
 .control
 set num_threads=1
 set filetype=binary

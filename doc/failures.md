@@ -82,3 +82,4 @@ says extracted.
 | supply_seq printed "no such variable" and altered nothing after its first case. | Vectors made with let belong to the plot of the run that made them, and the next run starts a new plot. | The supply values are kept as control variables (set). |
 | The series switches' gate-source voltage came to 1.379 V at ff_hot and 1.321 V at ff_cold in the bypass mode at rest, against 1.32 V (supply_seq, schematic). | vdd/3 is 0.63 V at 1.89 V, and the channel sat about 60 mV below it in the bypass mode. | A divider of 0.38 vdd was tried, but with it the gain mode's operating point failed at ff_hot in the sp and stab benches. The ratio stays vdd/3 and the row is open. |
 | The first twotone_byp run (tt, extracted core, levels -8, -4 and 0 dBm a tone) stopped at the post step: the third-order slope was 3.41, not 3. | From 0 dBm a tone the products rise faster (3.7 dB per dB from -4 to 0 dBm), as the crests near where the off Q1's base-emitter junction conducts, so a cubic intercept no longer holds there. | Levels -8 and -4 dBm a tone, where the slope is 3.11 at tt; a second run at a 2 ps step and 105 ns a level gave the same fundamentals and products as the first at 1 ps and 125 ns, to within 0.05 dB. |
+| supply_seq stopped with 'timestep too small' at ff_cold (extracted core), in the case where vdd_d falls in the bypass mode, after two extracted capacitances of lna_core moved by 0.2 fF. At a 1 ns maximum step the earlier extraction stopped at the next edge instead. | The core turns back on at that edge from e2 floating about 0.1 V below ground, and at -40 C the HBT model converges there or not depending on where the time steps fall. | gmin of 0.1 nS (1 pS by default) in supply_seq. Case 1 then runs at maximum steps of 1, 1.5, 2 and 3 ns on both extractions, and overlap and vg_max at ff_cold are unchanged (0 ns, 1.3212 V). |
