@@ -39,31 +39,28 @@ def cut_shapes(layout, cell, name):
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
 
-def misses(layout, cell):
+def misses(cuts, metals, dbu):
     """[(cut, side, centres in um)] for every cut and side with a cut not wholly inside."""
     found = []
     for cut, (below, above) in JOINS.items():
-        cuts = cut_shapes(layout, cell, cut)
-        if cuts.is_empty():
-            continue
         for side in (below, above):
             if side is None:
                 continue
-            outside = cuts.not_inside(region(layout, cell, side))
+            outside = cuts[cut].not_inside(metals[side])
             if not outside.is_empty():
-                centres = sorted((polygon.bbox().center().to_dtype(layout.dbu) for polygon in outside.each()),
+                centres = sorted((polygon.bbox().center().to_dtype(dbu) for polygon in outside.each()),
                                  key=lambda point: (point.y, point.x))
                 found.append((cut, side, centres))
     return found
 
 
-def count_cuts(layout, cell):
-    return sum(cut_shapes(layout, cell, cut).count() for cut in JOINS)
-
-
 def measure(path):
     layout, cell = read_top(path)
-    return cell.name, count_cuts(layout, cell), misses(layout, cell)
+    cuts = {cut: cut_shapes(layout, cell, cut) for cut in JOINS}
+    sides = {side for pair in JOINS.values() for side in pair if side is not None}
+    metals = {side: region(layout, cell, side) for side in sides}
+    total = sum(shapes.count() for shapes in cuts.values())
+    return cell.name, total, misses(cuts, metals, layout.dbu)
 
 
 def describe(cut, side, centres):
